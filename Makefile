@@ -1,0 +1,64 @@
+# sugarcells: build every view from source and sign off the converter.
+#   make        build, run signoff on the converter, print signoff/pending
+#   make test   unit tests, then the same, then the checks on signoff's figures
+
+PYTHON ?= python3
+VENV := .venv
+VENV_HDL21 := .venv-hdl21
+PY := $(VENV)/bin/python
+PY_HDL21 := $(VENV_HDL21)/bin/python
+CONFIG := signoff/negbeta_adc.toml
+
+CELLS := cap_array
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SOURCES := $(wildcard sugarcells/*.py sugarcells/*/*.py)
+
+.PHONY: all build signoff test unit check-figures picture venv clean
+
+all: signoff
+
+venv: $(VENV)/done $(VENV_HDL21)/done
+
+$(VENV)/done: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(VENV_HDL21)/done: requirements-hdl21.txt
+	rm -rf $(VENV_HDL21)
+	$(PYTHON) -m venv $(VENV_HDL21)
+	$(VENV_HDL21)/bin/pip install --quiet --disable-pip-version-check -r requirements-hdl21.txt
+	touch $@
+
+build: $(GDS) $(NETLISTS)
+
+build/gds/%.gds: cells/%.toml $(SOURCES) $(VENV)/done
+	$(PY) -m sugarcells.layout $< $@
+
+build/netlists/%.spice: cells/%.toml $(SOURCES) $(VENV_HDL21)/done
+	$(PY_HDL21) -m sugarcells.netlist $< $@
+
+# signoff's verdict is its exit code; the pending list is printed either way
+signoff: build
+	signoff run $(CONFIG); status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+unit: $(VENV)/done $(VENV_HDL21)/done
+	$(PY) -m pytest -q tests
+
+check-figures: $(VENV)/done
+	$(PY) -m sugarcells.checks.hand_capacitance build/signoff/negbeta_adc/report.json cells/cap_array.toml
+
+test: unit
+	$(MAKE) signoff
+	$(MAKE) check-figures
+
+picture: docs/cap_array.png
+
+docs/cap_array.png: build/gds/cap_array.gds scripts/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
+
+clean:
+	rm -rf build spec

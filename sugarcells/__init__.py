@@ -1,0 +1,1 @@
+"""SKY130 layout primitives and the negative beta-map converter built from them."""

@@ -1,0 +1,1 @@
+"""klayout.db generators of the primitives and cells."""

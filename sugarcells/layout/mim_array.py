@@ -1,0 +1,237 @@
+"""Common-centroid array of cap_mim_m3_1 units with a ring of dummies.
+
+Every site of the grid holds one unit and a routing channel to its right, so
+all units see the same surroundings. A channel carries one met2 track for
+each group's bottom plate and one met4 track for each group's top plate.
+The bottom plate reaches its track through a met3 finger, via2 and a met1
+stub under the other bottom tracks; the top plate through a met4 tab, via3
+and a met3 stub over the bottom tracks and under the other top tracks. Each
+top stub therefore crosses every bottom track once, so the parasitic
+capacitance between a group's own plates grows with its unit count and the
+ratios keep their value. VSS tracks at both ends of each set shield the
+rest. Top tracks end in met3 buses above the array and bottom tracks in met1
+buses below it, so the two kinds never cross outside a unit.
+"""
+
+import klayout.db as kdb
+
+from sugarcells.params import DUMMY
+from sugarcells.tech import sky130 as tech
+
+# channel geometry, measured from the right edge of a unit's capm
+TAB_HALF = 0.25  # half width of stubs, tabs and pads
+VIA2_X = 0.60  # via2 of the bottom plate's finger
+VIA1_X = 1.10  # via1 from the met2 pad down to the met1 stub
+TOP_VIA_X = 1.65  # via3 from the met4 tab down to the met3 stub
+BOTTOM_TRACK_X = 1.75
+BOTTOM_TRACK_PITCH = 0.64
+BOTTOM_TRACK_WIDTH = 0.32
+TOP_TRACK_GAP = 0.45  # from the last bottom track's edge to the first top track's edge
+TOP_TRACK_PITCH = 0.80
+TOP_TRACK_WIDTH = 0.40
+ROW_GAP = 1.60  # capm to capm between rows
+BUS_WIDTH = 0.50
+BUS_PITCH = 1.00
+STRAP_X = -2.0  # VSS strap left of the array, joining the two VSS buses
+VIA3_PITCH = 0.40
+
+
+def _layer(layout, name):
+    layer, datatype = tech.LAYERS[name]
+    return layout.layer(layer, datatype)
+
+
+class _Painter:
+    """Draws boxes in um on named layers of one cell."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, name, x1, y1, x2, y2):
+        box = kdb.DBox(tech.snap(min(x1, x2)), tech.snap(min(y1, y2)),
+                       tech.snap(max(x1, x2)), tech.snap(max(y1, y2)))
+        self.cell.shapes(_layer(self.layout, name)).insert(box)
+
+    def cut(self, name, x, y, size):
+        half = size / 2
+        self.box(name, x - half, y - half, x + half, y + half)
+
+    def label(self, metal, text, x1, y1, x2, y2):
+        self.box(f"{metal}.pin", x1, y1, x2, y2)
+        position = kdb.DTrans(tech.snap((x1 + x2) / 2), tech.snap((y1 + y2) / 2))
+        self.cell.shapes(_layer(self.layout, f"{metal}.label")).insert(kdb.DText(text, position))
+
+
+class Geometry:
+    """Pitches and track positions of an array with the given unit and net count.
+
+    Net k is group k and the last net is VSS. Both sets of tracks have a VSS
+    track at each end: the outer ones keep a top plate's edge and its tab
+    away from the bottom tracks, and the inner ones shield each group's top
+    track from its own bottom track across the channel.
+    """
+
+    def __init__(self, unit_w, unit_l, tracks):
+        self.w = unit_w
+        self.l = unit_l
+        self.tracks = tracks
+        vss = tracks - 1
+        groups = list(range(vss))
+        self.bottom_order = [vss] + groups + [vss]
+        self.bottom_x = [BOTTOM_TRACK_X + position * BOTTOM_TRACK_PITCH
+                         for position in range(len(self.bottom_order))]
+        first_top = self.bottom_x[-1] + BOTTOM_TRACK_WIDTH / 2 + TOP_TRACK_GAP + TOP_TRACK_WIDTH / 2
+        self.top_order = [vss] + groups + [vss]
+        self.top_x = [first_top + position * TOP_TRACK_PITCH
+                      for position in range(len(self.top_order))]
+        # the track that each net's stubs land on
+        self.bottom_track = {net: self.bottom_x[self.bottom_order.index(net)] for net in range(tracks)}
+        self.top_track = {net: self.top_x[len(self.top_order) - 1 - self.top_order[::-1].index(net)]
+                          for net in range(tracks)}
+        stub_end = self.top_x[-1] + TAB_HALF
+        self.pitch_x = tech.snap(unit_w + stub_end + tech.CAPM_UNRELATED_MET3_SPACE + 0.06)
+        self.pitch_y = tech.snap(unit_l + ROW_GAP)
+        self.top_band = tech.snap(0.75 * unit_l)
+        self.bottom_band = tech.snap(0.25 * unit_l)
+
+
+def check_geometry(geometry):
+    """Fail early on an arrangement that would break a rule of the tech module."""
+    enclosure = tech.CAPM_MET3_ENCLOSURE
+    plate_gap = geometry.pitch_y - geometry.l - 2 * enclosure
+    if plate_gap < tech.CAPM_BOTTOM_PLATE_SPACE:
+        raise ValueError(f"bottom plates {plate_gap:.3f} um apart, below capm.2b")
+    if geometry.pitch_y - geometry.l - enclosure < tech.CAPM_UNRELATED_MET3_SPACE:
+        raise ValueError("met3 of the next row too close to capm")
+    if TOP_VIA_X - TAB_HALF < tech.CAPM_UNRELATED_MET3_SPACE:
+        raise ValueError("top stub too close to its own capm")
+    band_gap = geometry.top_band - geometry.bottom_band - 2 * TAB_HALF
+    if band_gap < tech.MET3_WIDE_SPACE:
+        raise ValueError(f"unit of {geometry.l} um leaves {band_gap:.3f} um between its stubs")
+
+
+def draw(layout, params, name=None):
+    """Draw the array of a MimArray parameter set and return its cell."""
+    names = list(params.groups)
+    vss = len(names)
+    geometry = Geometry(params.unit_w, params.unit_l, vss + 1)
+    check_geometry(geometry)
+    cell = layout.create_cell(name or params.name)
+    paint = _Painter(layout, cell)
+
+    columns = params.columns + 2
+    rows = len(params.rows) + 2
+    track_of = {group: index for index, group in enumerate(names)}
+    track_of[DUMMY] = vss
+    inner = {(column + 1, row + 1): group for column, row, group in params.sites()}
+
+    for row in range(rows):
+        for column in range(columns):
+            track = track_of[inner.get((column, row), DUMMY)]
+            _unit(paint, geometry, column * geometry.pitch_x, row * geometry.pitch_y, track)
+
+    _channels(paint, geometry, columns, rows)
+    _buses(paint, geometry, columns, rows, names)
+    return cell
+
+
+def _unit(paint, g, x0, y0, track):
+    w, l = g.w, g.l
+    right = x0 + w
+    enclosure = tech.CAPM_MET3_ENCLOSURE
+
+    # capacitor and its plates
+    paint.box("capm", x0, y0, right, y0 + l)
+    paint.box("met3", x0 - enclosure, y0 - enclosure, right + enclosure, y0 + l + enclosure)
+    paint.box("met4", x0, y0, right, y0 + l)
+    inset = tech.CAPM_VIA3_ENCLOSURE + tech.VIA3_SIZE / 2
+    for x in _centres(x0 + inset, right - inset):
+        for y in _centres(y0 + inset, y0 + l - inset):
+            paint.cut("via3", x, y, tech.VIA3_SIZE)
+
+    # bottom plate: met3 finger, via2, met2 pad, via1, met1 stub to its track
+    yb = y0 + g.bottom_band
+    x_via2 = right + VIA2_X
+    x_via1 = right + VIA1_X
+    x_track = right + g.bottom_track[track]
+    paint.box("met3", right, yb - TAB_HALF, x_via2 + TAB_HALF, yb + TAB_HALF)
+    paint.cut("via2", x_via2, yb, tech.VIA2_SIZE)
+    paint.box("met2", x_via2 - TAB_HALF, yb - TAB_HALF, x_via1 + TAB_HALF, yb + TAB_HALF)
+    paint.cut("via1", x_via1, yb, tech.VIA1_SIZE)
+    paint.box("met1", x_via1 - TAB_HALF, yb - TAB_HALF, x_track + TAB_HALF, yb + TAB_HALF)
+    paint.cut("via1", x_track, yb, tech.VIA1_SIZE)
+
+    # top plate: met4 tab, via3, met3 stub to its track
+    yt = y0 + g.top_band
+    x_via3 = right + TOP_VIA_X
+    x_track = right + g.top_track[track]
+    paint.box("met4", right - TAB_HALF, yt - TAB_HALF, x_via3 + TAB_HALF, yt + TAB_HALF)
+    paint.cut("via3", x_via3, yt, tech.VIA3_SIZE)
+    paint.box("met3", x_via3 - TAB_HALF, yt - TAB_HALF, x_track + TAB_HALF, yt + TAB_HALF)
+    paint.cut("via3", x_track, yt, tech.VIA3_SIZE)
+
+
+def _centres(low, high):
+    """Cut centres at VIA3_PITCH spread evenly from low to high."""
+    count = int((high - low) / VIA3_PITCH + 1e-9) + 1
+    start = (low + high) / 2 - (count - 1) * VIA3_PITCH / 2
+    return [start + index * VIA3_PITCH for index in range(count)]
+
+
+def _bus_y(g, rows):
+    """Centre lines of the top-plate buses above and the bottom-plate buses below."""
+    top_edge = (rows - 1) * g.pitch_y + g.l + tech.CAPM_UNRELATED_MET3_SPACE + 0.1
+    top = [top_edge + BUS_WIDTH / 2 + k * BUS_PITCH for k in range(g.tracks)]
+    bottom_edge = -tech.CAPM_MET3_ENCLOSURE - 0.6
+    bottom = [bottom_edge - BUS_WIDTH / 2 - k * BUS_PITCH for k in range(g.tracks)]
+    return top, bottom
+
+
+def _channels(paint, g, columns, rows):
+    top_bus, bottom_bus = _bus_y(g, rows)
+    lowest_top_stub = g.top_band - TAB_HALF
+    highest_bottom_stub = (rows - 1) * g.pitch_y + g.bottom_band + TAB_HALF
+    for column in range(columns):
+        right = column * g.pitch_x + g.w
+        for x, net in zip(g.top_x, g.top_order):
+            half = TOP_TRACK_WIDTH / 2
+            paint.box("met4", right + x - half, lowest_top_stub, right + x + half, top_bus[net] + BUS_WIDTH / 2)
+            paint.cut("via3", right + x, top_bus[net], tech.VIA3_SIZE)
+        for x, net in zip(g.bottom_x, g.bottom_order):
+            half = BOTTOM_TRACK_WIDTH / 2
+            paint.box("met2", right + x - half, bottom_bus[net] - BUS_WIDTH / 2, right + x + half, highest_bottom_stub)
+            paint.cut("via1", right + x, bottom_bus[net], tech.VIA1_SIZE)
+
+
+def _buses(paint, g, columns, rows, names):
+    top_bus, bottom_bus = _bus_y(g, rows)
+    half = BUS_WIDTH / 2
+    left = STRAP_X - half
+    last = (columns - 1) * g.pitch_x + g.w
+    top_end = last + g.top_x[-1] + TAB_HALF
+    bottom_end = last + g.bottom_x[-1] + TAB_HALF
+    for k in range(g.tracks):
+        paint.box("met3", left, top_bus[k] - half, top_end, top_bus[k] + half)
+        paint.box("met1", left, bottom_bus[k] - half, bottom_end, bottom_bus[k] + half)
+
+    # VSS strap in met2 joins the VSS buses of both kinds
+    vss = g.tracks - 1
+    paint.box("met2", STRAP_X - half, bottom_bus[vss] - half, STRAP_X + half, top_bus[vss] + half)
+    paint.cut("via1", STRAP_X, bottom_bus[vss], tech.VIA1_SIZE)
+    paint.cut("via2", STRAP_X, top_bus[vss], tech.VIA2_SIZE)
+
+    # pins at the right ends of the buses
+    for k, group in enumerate(names):
+        paint.label("met3", f"{group.upper()}_TOP", top_end - 1.0, top_bus[k] - half, top_end, top_bus[k] + half)
+        paint.label("met1", f"{group.upper()}_BOT", bottom_end - 1.0, bottom_bus[k] - half, bottom_end, bottom_bus[k] + half)
+    paint.label("met3", "VSS", top_end - 1.0, top_bus[vss] - half, top_end, top_bus[vss] + half)
+
+
+def write_gds(params, path):
+    """Write the array alone into a GDS file."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = draw(layout, params)
+    layout.write(str(path))
+    return cell

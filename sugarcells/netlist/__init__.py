@@ -1,0 +1,1 @@
+"""Hdl21 netlist generators; these run in .venv-hdl21."""

@@ -1,0 +1,1 @@
+"""Technology modules: one per process, holding every layer and rule value."""
