@@ -48,8 +48,9 @@ signoff: build
 unit: $(VENV)/done $(VENV_HDL21)/done
 	$(PY) -m pytest -q tests
 
+# Ci and Ck as the bench printed them at tt, against the kit's capacitance per area
 check-figures: $(VENV)/done
-	$(PY) -m sugarcells.checks.hand_capacitance build/signoff/negbeta_adc/report.json cells/cap_array.toml
+	$(PY) -m sugarcells.checks.hand_capacitance build/signoff/negbeta_adc/spec/cap_weights/tt/run.log cells/cap_array.toml
 
 test: unit
 	$(MAKE) signoff

@@ -1,0 +1,53 @@
+# sugarcells
+
+sugarcells is a Python library of SKY130 layout primitives, and the switched-capacitor A/D converter that we build from it. The converter follows "Circuit Implementation of an A/D Converter Based on the Negative β-Map with a Discrete-Time Integrator" (section 3.2, the damped integrator of eq. (15)) with β = 5/3, s = 3 and L = 13 bit clocks per conversion at 10 MHz. It is meant for sensor nodes that wake, convert within microseconds and sleep again, so the specification (signoff/negbeta_adc.limits.toml) asks for a short wake time and under 1 µA in power-down as well as the decode accuracy.
+
+So far the capacitor array is built: 29 cap_mim_m3_1 units (Ci 3, Ck 8, Cf0 6, Cf1 9, Cs 3) in an exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS and its extracted weights meet the beta rows at every corner and over 30 mismatch samples. Its design is described in [docs/cap_array.md](docs/cap_array.md). The other blocks are listed in signoff/pending until they exist.
+
+![cap_array](docs/cap_array.png)
+
+## Sources
+
+```
+cells/                 one parameter file per cell, read by both views
+  cap_array.toml       unit size, group counts and placement grid
+sugarcells/
+  tech/sky130.py       layers and every rule value, by rule name
+  params.py            reads and checks the parameter files
+  layout/mim_array.py  klayout.db generator of the MIM array
+  netlist/mim_array.py Hdl21 generator of the same array
+  checks/              our own checks on figures that signoff prints
+benches/cap_weights.sp ngspice deck for the capacitor weights
+signoff/               sign-off configuration, locked limits, pending list
+tests/                 unit tests, their cases and the planted faults
+docs/                  design notes, review table and CI budget
+```
+
+## Build and test
+
+The project needs the machine's `signoff` command, which judges DRC, LVS, extraction and every row of the specification. It also calls ngspice, Magic, Netgen and KLayout, and a PDK under `$PDK_ROOT` (sky130A). Everything else installs itself into two virtual environments on first use: `.venv` (klayout, numpy, pytest) and `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0).
+
+| command | what it does |
+|---|---|
+| `make` | builds every view into build/, runs `signoff run signoff/negbeta_adc.toml`, leaves spec/table.md and prints signoff/pending |
+| `make test` | runs the unit tests, then the same as `make`, then our checks on the figures that the benches printed |
+| `make picture` | redraws docs/cap_array.png from the layout with `klayout -zz` |
+
+Only a run whose last signoff line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the normal state while blocks are missing.
+
+The schematic netlists come from Hdl21. If Hdl21 stops installing, the fallback is plain ngspice netlists written from Python with the same parameter files.
+
+## Testbenches
+
+| bench | cell | what it measures | run time |
+|---|---|---|---|
+| cap_weights | cap_array | capacitance between each group's two plate nets from AC currents at 1 MHz, giving beta = Ck/Ci - 1 and the ratios of Cf0, Cf1 and Cs to Ci | about 1 s per corner or sample |
+
+## Results
+
+The figures below come from `make signoff` on the extracted array (see docs/cap_array.md for the whole table).
+
+| row | limit | measured |
+|---|---|---|
+| beta at tt, ss_cold, ff_hot | 1.65 to 1.6833 | 1.66656, 1.66657, 1.66654 |
+| beta_mismatch, 30 samples, mean ± 3σ | 1.65 to 1.6833 | 1.6631 to 1.6695 |
