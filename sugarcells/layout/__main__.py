@@ -18,7 +18,11 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
-    mim_array.write_gds(params, target)
+    try:
+        mim_array.write_gds(params, target)
+    except ValueError as error:
+        print(f"error: {source}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -8,9 +8,10 @@ stub under the other bottom tracks; the top plate through a met4 tab, via3
 and a met3 stub over the bottom tracks and under the other top tracks. Each
 top stub therefore crosses every bottom track once, so the parasitic
 capacitance between a group's own plates grows with its unit count and the
-ratios keep their value. VSS tracks at both ends of each set shield the
-rest. Top tracks end in met3 buses above the array and bottom tracks in met1
-buses below it, so the two kinds never cross outside a unit.
+ratios keep their value. Every group track runs between two VSS tracks, so
+no two groups couple along a channel. Top tracks end in met3 buses above the
+array and bottom tracks in met1 buses below it, so the two kinds never cross
+outside a unit.
 """
 
 import klayout.db as kdb
@@ -23,16 +24,16 @@ TAB_HALF = 0.25  # half width of stubs, tabs and pads
 VIA2_X = 0.60  # via2 of the bottom plate's finger
 VIA1_X = 1.10  # via1 from the met2 pad down to the met1 stub
 TOP_VIA_X = 1.65  # via3 from the met4 tab down to the met3 stub
-BOTTOM_TRACK_X = 1.75
-BOTTOM_TRACK_PITCH = 0.64
-BOTTOM_TRACK_WIDTH = 0.32
-TOP_TRACK_GAP = 0.45  # from the last bottom track's edge to the first top track's edge
-TOP_TRACK_PITCH = 0.80
-TOP_TRACK_WIDTH = 0.40
+BOTTOM_TRACK_X = 1.75  # centre of the first bottom track
+BOTTOM_TRACK_WIDTH = 0.32  # takes via1 with m2.5 on two sides
+BOTTOM_TRACK_GAP = 0.20
+TOP_TRACK_GAP_FROM_BOTTOM = 0.45
+TOP_TRACK_WIDTH = 0.40  # takes via3 with m4.3
+TOP_TRACK_GAP = 0.30
 ROW_GAP = 1.60  # capm to capm between rows
-BUS_WIDTH = 0.50
-BUS_PITCH = 1.00
-STRAP_X = -2.0  # VSS strap left of the array, joining the two VSS buses
+BUS_WIDTH = 0.40
+BUS_PITCH = 0.80
+STRAP_X = -2.0  # VSS strap left of the array, joining the VSS buses
 VIA3_PITCH = 0.40
 
 
@@ -64,36 +65,58 @@ class _Painter:
 
 
 class Geometry:
-    """Pitches and track positions of an array with the given unit and net count.
+    """Track and bus positions of an array with the given unit and net count.
 
-    Net k is group k and the last net is VSS. Both sets of tracks have a VSS
-    track at each end: the outer ones keep a top plate's edge and its tab
-    away from the bottom tracks, and the inner ones shield each group's top
-    track from its own bottom track across the channel.
+    Net k is group k and the last net is VSS. In each set of tracks every
+    group track has VSS on both sides, so no two groups run side by side
+    along a channel, and the buses alternate with VSS in the same way.
     """
 
-    def __init__(self, unit_w, unit_l, tracks):
+    def __init__(self, unit_w, unit_l, nets):
         self.w = unit_w
         self.l = unit_l
-        self.tracks = tracks
-        vss = tracks - 1
-        groups = list(range(vss))
-        self.bottom_order = [vss] + groups + [vss]
-        self.bottom_x = [BOTTOM_TRACK_X + position * BOTTOM_TRACK_PITCH
-                         for position in range(len(self.bottom_order))]
-        first_top = self.bottom_x[-1] + BOTTOM_TRACK_WIDTH / 2 + TOP_TRACK_GAP + TOP_TRACK_WIDTH / 2
-        self.top_order = [vss] + groups + [vss]
-        self.top_x = [first_top + position * TOP_TRACK_PITCH
-                      for position in range(len(self.top_order))]
-        # the track that each net's stubs land on
-        self.bottom_track = {net: self.bottom_x[self.bottom_order.index(net)] for net in range(tracks)}
-        self.top_track = {net: self.top_x[len(self.top_order) - 1 - self.top_order[::-1].index(net)]
-                          for net in range(tracks)}
+        self.nets = nets
+        self.vss = nets - 1
+        order = [self.vss]
+        for group in range(self.vss):
+            order += [group, self.vss]
+        self.order = order
+
+        pitch = BOTTOM_TRACK_WIDTH + BOTTOM_TRACK_GAP
+        self.bottom_x = [tech.snap(BOTTOM_TRACK_X + index * pitch) for index in range(len(order))]
+        first_top = (self.bottom_x[-1] + BOTTOM_TRACK_WIDTH / 2
+                     + TOP_TRACK_GAP_FROM_BOTTOM + TOP_TRACK_WIDTH / 2)
+        pitch = TOP_TRACK_WIDTH + TOP_TRACK_GAP
+        self.top_x = [tech.snap(first_top + index * pitch) for index in range(len(order))]
+
+        # where the stubs land: its own track for a group, the outer VSS tracks for a dummy
+        self.bottom_track = {net: self.bottom_x[self.order.index(net)] for net in range(self.vss)}
+        self.bottom_track[self.vss] = self.bottom_x[0]
+        self.top_track = {net: self.top_x[self.order.index(net)] for net in range(self.vss)}
+        self.top_track[self.vss] = self.top_x[-1]
+
+        # buses from the array outwards: VSS, group 0, VSS, group 1, ...
+        self.bus_order = []
+        for group in range(self.vss):
+            self.bus_order += [self.vss, group]
+
         stub_end = self.top_x[-1] + TAB_HALF
         self.pitch_x = tech.snap(unit_w + stub_end + tech.CAPM_UNRELATED_MET3_SPACE + 0.06)
         self.pitch_y = tech.snap(unit_l + ROW_GAP)
         self.top_band = tech.snap(0.75 * unit_l)
         self.bottom_band = tech.snap(0.25 * unit_l)
+
+    def bus_positions(self, rows):
+        """Centre lines of the top-plate buses above the array and the bottom-plate buses below."""
+        top_edge = (rows - 1) * self.pitch_y + self.l + tech.CAPM_UNRELATED_MET3_SPACE + 0.1
+        top = [tech.snap(top_edge + BUS_WIDTH / 2 + index * BUS_PITCH) for index in range(len(self.bus_order))]
+        bottom_edge = -tech.CAPM_MET3_ENCLOSURE - 0.6
+        bottom = [tech.snap(bottom_edge - BUS_WIDTH / 2 - index * BUS_PITCH) for index in range(len(self.bus_order))]
+        return top, bottom
+
+    def bus_of(self, net):
+        """Index of a net's bus: a group's own, or the innermost VSS bus."""
+        return self.bus_order.index(net)
 
 
 def check_geometry(geometry):
@@ -126,12 +149,16 @@ def draw(layout, params, name=None):
     track_of[DUMMY] = vss
     inner = {(column + 1, row + 1): group for column, row, group in params.sites()}
 
+    # rows that each net occupies in each column, so tracks run only as far as needed
+    spans = {}
     for row in range(rows):
         for column in range(columns):
             track = track_of[inner.get((column, row), DUMMY)]
             _unit(paint, geometry, column * geometry.pitch_x, row * geometry.pitch_y, track)
+            low, high = spans.get((column, track), (row, row))
+            spans[column, track] = (min(low, row), max(high, row))
 
-    _channels(paint, geometry, columns, rows)
+    _channels(paint, geometry, columns, rows, spans)
     _buses(paint, geometry, columns, rows, names)
     return cell
 
@@ -179,53 +206,63 @@ def _centres(low, high):
     return [start + index * VIA3_PITCH for index in range(count)]
 
 
-def _bus_y(g, rows):
-    """Centre lines of the top-plate buses above and the bottom-plate buses below."""
-    top_edge = (rows - 1) * g.pitch_y + g.l + tech.CAPM_UNRELATED_MET3_SPACE + 0.1
-    top = [top_edge + BUS_WIDTH / 2 + k * BUS_PITCH for k in range(g.tracks)]
-    bottom_edge = -tech.CAPM_MET3_ENCLOSURE - 0.6
-    bottom = [bottom_edge - BUS_WIDTH / 2 - k * BUS_PITCH for k in range(g.tracks)]
-    return top, bottom
-
-
-def _channels(paint, g, columns, rows):
-    top_bus, bottom_bus = _bus_y(g, rows)
-    lowest_top_stub = g.top_band - TAB_HALF
-    highest_bottom_stub = (rows - 1) * g.pitch_y + g.bottom_band + TAB_HALF
+def _channels(paint, g, columns, rows, spans):
+    """Tracks of each channel: a group's from its bus to its farthest unit in the column, VSS full length."""
+    top_bus, bottom_bus = g.bus_positions(rows)
     for column in range(columns):
         right = column * g.pitch_x + g.w
-        for x, net in zip(g.top_x, g.top_order):
+        for x, net in zip(g.top_x, g.order):
+            if net == g.vss:
+                low = 0
+            elif (column, net) in spans:
+                low = spans[column, net][0]
+            else:
+                continue
+            y = top_bus[g.bus_of(net)]
             half = TOP_TRACK_WIDTH / 2
-            paint.box("met4", right + x - half, lowest_top_stub, right + x + half, top_bus[net] + BUS_WIDTH / 2)
-            paint.cut("via3", right + x, top_bus[net], tech.VIA3_SIZE)
-        for x, net in zip(g.bottom_x, g.bottom_order):
+            bottom_end = low * g.pitch_y + g.top_band - TAB_HALF
+            paint.box("met4", right + x - half, bottom_end, right + x + half, y + BUS_WIDTH / 2)
+            paint.cut("via3", right + x, y, tech.VIA3_SIZE)
+        for x, net in zip(g.bottom_x, g.order):
+            if net == g.vss:
+                high = rows - 1
+            elif (column, net) in spans:
+                high = spans[column, net][1]
+            else:
+                continue
+            y = bottom_bus[g.bus_of(net)]
             half = BOTTOM_TRACK_WIDTH / 2
-            paint.box("met2", right + x - half, bottom_bus[net] - BUS_WIDTH / 2, right + x + half, highest_bottom_stub)
-            paint.cut("via1", right + x, bottom_bus[net], tech.VIA1_SIZE)
+            top_end = high * g.pitch_y + g.bottom_band + TAB_HALF
+            paint.box("met2", right + x - half, y - BUS_WIDTH / 2, right + x + half, top_end)
+            paint.cut("via1", right + x, y, tech.VIA1_SIZE)
 
 
 def _buses(paint, g, columns, rows, names):
-    top_bus, bottom_bus = _bus_y(g, rows)
+    top_bus, bottom_bus = g.bus_positions(rows)
     half = BUS_WIDTH / 2
     left = STRAP_X - half
     last = (columns - 1) * g.pitch_x + g.w
     top_end = last + g.top_x[-1] + TAB_HALF
     bottom_end = last + g.bottom_x[-1] + TAB_HALF
-    for k in range(g.tracks):
-        paint.box("met3", left, top_bus[k] - half, top_end, top_bus[k] + half)
-        paint.box("met1", left, bottom_bus[k] - half, bottom_end, bottom_bus[k] + half)
+    for top, bottom in zip(top_bus, bottom_bus):
+        paint.box("met3", left, top - half, top_end, top + half)
+        paint.box("met1", left, bottom - half, bottom_end, bottom + half)
 
-    # VSS strap in met2 joins the VSS buses of both kinds
-    vss = g.tracks - 1
-    paint.box("met2", STRAP_X - half, bottom_bus[vss] - half, STRAP_X + half, top_bus[vss] + half)
-    paint.cut("via1", STRAP_X, bottom_bus[vss], tech.VIA1_SIZE)
-    paint.cut("via2", STRAP_X, top_bus[vss], tech.VIA2_SIZE)
+    # VSS strap in met2 joins every VSS bus of both kinds
+    paint.box("met2", STRAP_X - half, bottom_bus[-1] - half, STRAP_X + half, top_bus[-1] + half)
+    for index, net in enumerate(g.bus_order):
+        if net == g.vss:
+            paint.cut("via1", STRAP_X, bottom_bus[index], tech.VIA1_SIZE)
+            paint.cut("via2", STRAP_X, top_bus[index], tech.VIA2_SIZE)
 
     # pins at the right ends of the buses
     for k, group in enumerate(names):
-        paint.label("met3", f"{group.upper()}_TOP", top_end - 1.0, top_bus[k] - half, top_end, top_bus[k] + half)
-        paint.label("met1", f"{group.upper()}_BOT", bottom_end - 1.0, bottom_bus[k] - half, bottom_end, bottom_bus[k] + half)
-    paint.label("met3", "VSS", top_end - 1.0, top_bus[vss] - half, top_end, top_bus[vss] + half)
+        y = top_bus[g.bus_of(k)]
+        paint.label("met3", f"{group.upper()}_TOP", top_end - 1.0, y - half, top_end, y + half)
+        y = bottom_bus[g.bus_of(k)]
+        paint.label("met1", f"{group.upper()}_BOT", bottom_end - 1.0, y - half, bottom_end, y + half)
+    y = top_bus[g.bus_of(g.vss)]
+    paint.label("met3", "VSS", top_end - 1.0, y - half, top_end, y + half)
 
 
 def write_gds(params, path):

@@ -1,5 +1,6 @@
 """Write a cell's schematic netlist: python -m sugarcells.netlist cells/NAME.toml build/netlists/NAME.spice"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -19,9 +20,15 @@ def main(argv):
     except ParameterError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    # written beside the target and moved on success, so make never sees half a netlist
     target.parent.mkdir(parents=True, exist_ok=True)
-    with open(target, "w") as stream:
-        h.netlist(mim_array.module(params), stream, fmt="spice")
+    partial = target.with_name(target.name + ".partial")
+    try:
+        with open(partial, "w") as stream:
+            h.netlist(mim_array.module(params), stream, fmt="spice")
+        os.replace(partial, target)
+    finally:
+        partial.unlink(missing_ok=True)
     return 0
 
 

@@ -1,0 +1,135 @@
+"""Compare the extracted Ci and Ck of a MIM array with a hand count of units.
+
+The bench prints each group's plate-to-plate capacitance into its run log.
+We work out the same figure from the parameter file as the unit count times
+the kit's capacitance of one unit, which leaves out every wire. Extraction
+only adds wiring (about 4.5 % on cap_array), so a ratio of measured to hand
+outside LOW to HIGH means a wrong area, a factor of two, a lost unit or a
+swapped sign rather than parasitics.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+from sugarcells.params import ParameterError, load_mim_array
+from sugarcells.tech import sky130 as tech
+
+USAGE = "python -m sugarcells.checks.hand_capacitance RUN_LOG PARAMS_TOML"
+GROUPS = ("ci", "ck")
+LOW = 1.0
+HIGH = 1.10
+
+# A figure exactly on a limit can come out a few ulp past it after the
+# division, so the limits are widened by this much.
+TOLERANCE = 1e-9
+
+NUMBER = re.compile(
+    r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf|infinity)",
+    re.IGNORECASE)
+
+
+class FigureError(Exception):
+    """A run log that does not give a usable figure."""
+
+
+def unit_ff(w, l):
+    """Capacitance of one cap_mim_m3_1 unit at the nominal corner, in fF."""
+    return tech.MIM_CA_FF_PER_UM2 * (w + tech.MIM_DW_UM) * (l + tech.MIM_DW_UM)
+
+
+def read_figures(path, groups=GROUPS):
+    """Return {group: fF} from the lines "GROUP_ff = NUMBER" of a run log."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise FigureError(f"{path}: file not found") from None
+    except OSError as error:
+        raise FigureError(f"{path}: cannot read ({error.strerror})") from None
+
+    names = {f"{group}_ff": group for group in groups}
+    line_pattern = re.compile(r"\s*(" + "|".join(names) + r")\s*=(.*)")
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = line_pattern.fullmatch(line)
+        if not match:
+            continue
+        name, raw = match.group(1), match.group(2).strip()
+        where = f"{path}:{number}: {name}"
+        if not NUMBER.fullmatch(raw):
+            raise FigureError(f"{where}: cannot parse {raw!r} as a number")
+        value = float(raw)
+        if not math.isfinite(value):
+            raise FigureError(f"{where}: value {raw} is not finite")
+        if value < 0:
+            raise FigureError(f"{where}: value {raw} is negative, which points at a swapped sign")
+        if value == 0:
+            raise FigureError(f"{where}: value {raw} is zero")
+        group = names[name]
+        if group in figures and figures[group] != value:
+            raise FigureError(f"{where}: printed twice with different values, {figures[group]:g} and {value:g}")
+        figures[group] = value
+
+    for name, group in names.items():
+        if group not in figures:
+            raise FigureError(f"{path}: no line \"{name} = NUMBER\"")
+    return figures
+
+
+def hand_figures(source, groups=GROUPS):
+    """Return {group: fF} of a parameter file from unit counts and unit area alone."""
+    params = load_mim_array(source)
+    unit = unit_ff(params.unit_w, params.unit_l)
+    figures = {}
+    for group in groups:
+        if group not in params.groups:
+            raise ParameterError(source, f"groups.{group}", "missing, the check needs it")
+        figures[group] = params.groups[group] * unit
+    return figures
+
+
+def excess(ratio):
+    """How far a ratio lies past the nearer limit (negative while inside)."""
+    return max(LOW - ratio, ratio - HIGH)
+
+
+def compare(hand, measured):
+    """Return rows of (group, hand, measured, ratio, passed)."""
+    rows = []
+    for group in hand:
+        ratio = measured[group] / hand[group]
+        rows.append((group, hand[group], measured[group], ratio, excess(ratio) <= TOLERANCE))
+    return rows
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(f"usage: {USAGE}", file=sys.stderr)
+        return 2
+    log, source = argv[1], argv[2]
+    try:
+        hand = hand_figures(source)
+        measured = read_figures(log)
+    except (ParameterError, FigureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    rows = compare(hand, measured)
+    print(f"{'group':<6} {'hand fF':>10} {'measured fF':>12} {'ratio':>8}")
+    for group, hand_value, measured_value, ratio, passed in rows:
+        verdict = "" if passed else "  out of limits"
+        print(f"{group:<6} {hand_value:>10.2f} {measured_value:>12.2f} {ratio:>8.4f}{verdict}")
+
+    worst = max(rows, key=lambda row: excess(row[3]))
+    print(f"worst group: {worst[0]} at {worst[3]:.4f}, limits {LOW:.2f} to {HIGH:.2f}")
+    if all(row[4] for row in rows):
+        print("pass")
+        return 0
+    print("fail")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,16 @@
+primitive = "mim_array"
+
+[unit]
+w = 6.0
+l = 6.0
+
+[groups]
+ci = 2
+ck = 8.5
+
+[placement]
+rows = [
+    "ck ci ck",
+    "-  -  -",
+    "ck ci ck",
+]

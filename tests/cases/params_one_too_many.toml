@@ -1,0 +1,17 @@
+# the grid holds five ck units
+primitive = "mim_array"
+
+[unit]
+w = 6.0
+l = 6.0
+
+[groups]
+ci = 2
+ck = 4
+
+[placement]
+rows = [
+    "ck ci ck",
+    "-  ck -",
+    "ck ci ck",
+]
