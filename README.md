@@ -45,9 +45,9 @@ The schematic netlists come from Hdl21. If Hdl21 stops installing, the fallback 
 
 ## Results
 
-The figures below come from `make signoff` on the extracted array (see docs/cap_array.md for the whole table).
+The figures below come from `bash .ci/run` on a clean clone, on the extracted array (see docs/cap_array.md for the whole table).
 
 | row | limit | measured |
 |---|---|---|
-| beta at tt, ss_cold, ff_hot | 1.65 to 1.6833 | 1.66656, 1.66657, 1.66654 |
-| beta_mismatch, 30 samples, mean ± 3σ | 1.65 to 1.6833 | 1.6631 to 1.6695 |
+| beta at tt, ss_cold, ff_hot | 1.65 to 1.6833 | 1.66684, 1.66682, 1.66687 |
+| beta_mismatch, 30 samples, mean ± 3σ | 1.65 to 1.6833 | 1.6626 to 1.6706 |
