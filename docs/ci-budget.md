@@ -8,7 +8,7 @@ Each step was run on its own on a clean clone with an empty HOME, under `/usr/bi
 
 | step | command | wall (s) | core-minutes | plan's line | plan's budget |
 |---|---|---|---|---|---|
-| apt packages | `apt-get install make` in .ci/run | 5.2 | 0.09 | | |
+| apt packages | `apt-get install make patch` in .ci/run | 5.6 | 0.09 | | |
 | virtual environments | `make venv` | 68.9 | 1.12 | | |
 | unit tests | `make unit` (53 tests) | 11.1 | 0.23 | unit tests, own checks and build | 6 |
 | build | `make build` | 3.0 | 0.06 | unit tests, own checks and build | |
