@@ -48,9 +48,12 @@ signoff: build
 unit: $(VENV)/done $(VENV_HDL21)/done
 	$(PY) -m pytest -q tests
 
-# Ci and Ck as the bench printed them at tt, against the kit's capacitance per area
+# the bench's figures at tt: Ci and Ck against the kit's capacitance per area,
+# and every plate figure against a sum over the extracted netlist
+TT_LOG := build/signoff/negbeta_adc/spec/cap_weights/tt/run.log
 check-figures: $(VENV)/done
-	$(PY) -m sugarcells.checks.hand_capacitance build/signoff/negbeta_adc/spec/cap_weights/tt/run.log cells/cap_array.toml
+	$(PY) -m sugarcells.checks.hand_capacitance $(TT_LOG) cells/cap_array.toml
+	$(PY) -m sugarcells.checks.netlist_sum $(TT_LOG) build/signoff/negbeta_adc/netlists/cap_array.spice cells/cap_array.toml
 
 test: unit
 	$(MAKE) signoff

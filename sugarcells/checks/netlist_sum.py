@@ -1,0 +1,293 @@
+"""Sum the extracted cap_array netlist and compare it with the cap_weights log.
+
+The bench drives one plate at a time with every other net at AC ground, and
+the array holds no resistance but the substrate tie, so each printed figure
+is a plain sum of the capacitors on one net. We add up the MIM units and
+wiring capacitors at tt and compare each group's plate-to-plate capacitance
+and both plate strays with the log. A gap of more than LIMIT means the bench
+measured another net, plate or netlist.
+"""
+
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from sugarcells.checks.hand_capacitance import NUMBER, FigureError, read_figures, unit_ff
+from sugarcells.params import ParameterError, load_mim_array
+from sugarcells.tech import sky130 as tech
+
+USAGE = "python -m sugarcells.checks.netlist_sum RUN_LOG NETLIST PARAMS_TOML"
+LIMIT = 0.01
+
+# A figure exactly on the limit can come out a few ulp past it after the
+# division, so the limit is widened by this much.
+TOLERANCE = 1e-9
+
+# The bench ties the VSS port to node 0.
+GROUND = ("0", "VSS")
+
+# An inner net with a resistor of at most this many ohms to ground stays at
+# AC ground in the bench, because even 1 pF is 160 kOhm at 1 MHz. Magic ties
+# untied_substrate to node 0 through 1 mOhm.
+TIE_OHMS = 1.0
+
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, None: 1.0}
+
+
+class NetlistError(Exception):
+    """An extracted netlist that the sum can't be taken over."""
+
+
+class Netlist:
+    """Capacitance between each pair of nets of one subcircuit, in fF."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.pairs = defaultdict(float)
+        self.units = defaultdict(int)
+        self.ties = set()
+
+    def add(self, first, second, femtofarads):
+        self.pairs[frozenset((first, second))] += femtofarads
+
+    def between(self, first, second):
+        return self.pairs.get(frozenset((first, second)), 0.0)
+
+    def stray(self, net, partner):
+        """All capacitance on net except that to its partner plate."""
+        total = 0.0
+        for pair, value in self.pairs.items():
+            if net in pair and partner not in pair and len(pair) == 2:
+                total += value
+        return total
+
+    def inner_nets(self):
+        nets = set().union(*self.pairs) if self.pairs else set()
+        return nets - set(self.ports) - set(GROUND)
+
+
+def spice_value(text):
+    """A SPICE number with an optional scale suffix, or None."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
+
+
+def statements(path, text):
+    """Yield (line number, fields) with continuation lines joined and comments dropped."""
+    number, fields = None, None
+    for index, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if fields is None:
+                raise NetlistError(f"{path}:{index}: continuation line with nothing to continue")
+            fields += stripped[1:].split()
+            continue
+        if fields is not None:
+            yield number, fields
+            number, fields = None, None
+        if stripped and not stripped.startswith("*"):
+            number, fields = index, stripped.split()
+    if fields is not None:
+        yield number, fields
+
+
+def read_unit(where, fields):
+    """Return (multiplier, fF of one unit) of a cap_mim_m3_1 instance line."""
+    if len(fields) < 4 or fields[3].lower() != tech.MIM_DEVICE:
+        raise NetlistError(f"{where}: only {tech.MIM_DEVICE} instances are understood")
+    parameters = {}
+    for field in fields[4:]:
+        key, equals, raw = field.partition("=")
+        key = key.lower()
+        value = spice_value(raw) if equals else None
+        if key not in ("w", "l", "m") or value is None:
+            raise NetlistError(f"{where}: cannot parse parameter {field!r}")
+        parameters[key] = value
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NetlistError(f"{where}: missing {key}")
+    multiplier = parameters.get("m", 1.0)
+    if multiplier < 1 or multiplier != int(multiplier):
+        raise NetlistError(f"{where}: m must be a whole number of at least 1")
+    return int(multiplier), unit_ff(parameters["w"], parameters["l"])
+
+
+def read_netlist(path):
+    """Read the first subcircuit of an extracted netlist into a Netlist."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: file not found") from None
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read ({error.strerror})") from None
+
+    netlist = None
+    resistors = []
+    for number, fields in statements(path, text):
+        keyword = fields[0].lower()
+        where = f"{path}:{number}: {fields[0]}"
+        if netlist is None:
+            if keyword == ".subckt":
+                if len(fields) < 2:
+                    raise NetlistError(f"{where}: no subcircuit name")
+                netlist = Netlist(fields[1], [port.upper() for port in fields[2:]])
+            continue
+        if keyword == ".ends":
+            break
+        nets = [net.upper() for net in fields[1:3]]
+
+        if keyword.startswith("c"):
+            if len(fields) != 4:
+                raise NetlistError(f"{where}: a capacitor line is NAME NET NET VALUE")
+            farads = spice_value(fields[3])
+            if farads is None or not math.isfinite(farads):
+                raise NetlistError(f"{where}: cannot parse {fields[3]!r} as a capacitance")
+            if farads < 0:
+                raise NetlistError(f"{where}: capacitance {fields[3]} is negative")
+            netlist.add(*nets, farads * 1e15)
+        elif keyword.startswith("x"):
+            multiplier, femtofarads = read_unit(where, fields)
+            netlist.add(*nets, multiplier * femtofarads)
+            netlist.units[frozenset(nets)] += multiplier
+        elif keyword.startswith("r"):
+            ohms = spice_value(fields[3]) if len(fields) == 4 else None
+            if ohms is None or not math.isfinite(ohms) or ohms <= 0:
+                raise NetlistError(f"{where}: a resistor line is NAME NET NET VALUE, with a positive value")
+            resistors.append((where, nets, ohms))
+        else:
+            raise NetlistError(f"{where}: cannot parse this line inside {netlist.name}")
+    else:
+        if netlist is None:
+            raise NetlistError(f"{path}: no .subckt line")
+        raise NetlistError(f"{path}: no .ends for {netlist.name}")
+
+    # Only ties of inner nets to ground are known to leave the sum as it is.
+    for where, nets, ohms in resistors:
+        inner = [net for net in nets if net not in netlist.ports and net not in GROUND]
+        grounded = [net for net in nets if net in GROUND]
+        if len(inner) != 1 or len(grounded) != 1:
+            raise NetlistError(f"{where}: only a resistor from an inner net to ground is understood, "
+                               f"this one joins {nets[0]} and {nets[1]}")
+        if ohms <= TIE_OHMS:
+            netlist.ties.add(inner[0])
+    return netlist
+
+
+def netlist_figures(path, counts):
+    """Return {figure name: fF} of the plates of each group in {group: units}."""
+    netlist = read_netlist(path)
+    figures = {}
+    for group, count in counts.items():
+        top, bottom = f"{group.upper()}_TOP", f"{group.upper()}_BOT"
+        for net in (top, bottom):
+            if net not in netlist.ports:
+                raise NetlistError(f"{path}: net {net} is not a port of {netlist.name}")
+        units = netlist.units[frozenset((top, bottom))]
+        if units != count:
+            raise NetlistError(f"{path}: the parameter file gives {count} units between {top} and {bottom}, "
+                               f"the netlist {units}")
+        figures[f"{group}_ff"] = netlist.between(top, bottom)
+        figures[f"{group}_top_stray_ff"] = netlist.stray(top, bottom)
+        figures[f"{group}_bot_stray_ff"] = netlist.stray(bottom, top)
+
+    # A floating inner net puts its couplings in series, which a plain sum misses.
+    plates = {net for group in counts for net in (f"{group.upper()}_TOP", f"{group.upper()}_BOT")}
+    for net in sorted(netlist.inner_nets() - netlist.ties):
+        touched = sorted(plate for plate in plates if netlist.between(net, plate))
+        if touched:
+            raise NetlistError(f"{path}: inner net {net} couples to {touched[0]} but is not tied to ground")
+    return figures
+
+
+def read_strays(path, groups):
+    """Return {figure name: fF} from the lines "GROUP_top_stray_ff = NUMBER" and the bottom ones."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise FigureError(f"{path}: file not found") from None
+    except OSError as error:
+        raise FigureError(f"{path}: cannot read ({error.strerror})") from None
+
+    names = [f"{group}_{plate}_stray_ff" for group in groups for plate in ("top", "bot")]
+    line_pattern = re.compile(r"\s*(" + "|".join(names) + r")\s*=(.*)")
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = line_pattern.fullmatch(line)
+        if not match:
+            continue
+        name, raw = match.group(1), match.group(2).strip()
+        where = f"{path}:{number}: {name}"
+        if not NUMBER.fullmatch(raw):
+            raise FigureError(f"{where}: cannot parse {raw!r} as a number")
+        value = float(raw)
+        if not math.isfinite(value):
+            raise FigureError(f"{where}: value {raw} is not finite")
+        if value < 0:
+            raise FigureError(f"{where}: value {raw} is negative, which points at a swapped sign")
+        if name in figures and figures[name] != value:
+            raise FigureError(f"{where}: printed twice with different values, {figures[name]:g} and {value:g}")
+        figures[name] = value
+
+    for name in names:
+        if name not in figures:
+            raise FigureError(f"{path}: no line \"{name} = NUMBER\"")
+    return figures
+
+
+def difference(summed, printed):
+    """Relative difference of a printed figure from the netlist's sum."""
+    if summed == 0:
+        return 0.0 if printed == 0 else math.inf
+    return (printed - summed) / summed
+
+
+def compare(summed, printed):
+    """Return rows of (figure, summed, printed, difference, passed)."""
+    rows = []
+    for name, value in summed.items():
+        relative = difference(value, printed[name])
+        rows.append((name, value, printed[name], relative, abs(relative) <= LIMIT + TOLERANCE))
+    return rows
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(f"usage: {USAGE}", file=sys.stderr)
+        return 2
+    log, netlist_path, source = argv[1:]
+    try:
+        counts = load_mim_array(source).groups
+        groups = list(counts)
+        figures = netlist_figures(netlist_path, counts)
+        printed = {f"{group}_ff": value for group, value in read_figures(log, groups).items()}
+        printed.update(read_strays(log, groups))
+    except (ParameterError, NetlistError, FigureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    rows = compare(figures, printed)
+    print(f"{'figure':<18} {'netlist fF':>11} {'printed fF':>11} {'difference':>12}")
+    for name, netlist_value, printed_value, relative, passed in rows:
+        verdict = "" if passed else "  out of limits"
+        print(f"{name:<18} {netlist_value:>11.3f} {printed_value:>11.3f} {100 * relative:>+10.4f} %{verdict}")
+
+    worst = max(rows, key=lambda row: abs(row[3]))
+    print(f"worst figure: {worst[0]} at {100 * worst[3]:+.4f} %, limit {100 * LIMIT:g} %")
+    if all(row[4] for row in rows):
+        print("pass")
+        return 0
+    print("fail")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

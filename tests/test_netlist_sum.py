@@ -1,0 +1,205 @@
+"""Second sum of the cap_weights figures from the extracted netlist."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sugarcells.checks import netlist_sum
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+PARAMS = ROOT / "cells" / "cap_array.toml"
+
+REAL_LOG = FIXTURES / "cap_weights_tt.txt"
+REAL_NETLIST = FIXTURES / "cap_array_extracted.spice"
+SMALL_LOG = CASES / "netlist_sum_small.txt"
+SMALL_NETLIST = CASES / "netlist_sum_small.spice"
+SMALL_PARAMS = CASES / "netlist_sum_params.toml"
+
+# the small netlist summed by hand, one unit being 2.0 * 6.15 * 6.15 fF
+SMALL_FIGURES = {
+    "ci_ff": 75.645 + 4.2,
+    "ci_top_stray_ff": 1.1 + 20.5,
+    "ci_bot_stray_ff": 15.0 + 5.3,
+    "ck_ff": 2 * 75.645 + 8.0,
+    "ck_top_stray_ff": 1.1 + 31.0,
+    "ck_bot_stray_ff": 12.0,
+}
+
+
+def run(log=SMALL_LOG, netlist=SMALL_NETLIST, params=SMALL_PARAMS):
+    return netlist_sum.main(["netlist_sum", str(log), str(netlist), str(params)])
+
+
+def variant(tmp_path, source, replacements):
+    """Copy source into tmp_path with each old text, found exactly once, replaced."""
+    text = source.read_text()
+    for old, new in replacements.items():
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / source.name
+    path.write_text(text)
+    return path
+
+
+def printed(values):
+    """Log replacements that print the given figures in place of the small log's."""
+    return {f"{name} = {SMALL_FIGURES[name]:g}\n": f"{name} = {value:g}\n" for name, value in values.items()}
+
+
+def worst_line(output):
+    return next(line for line in output.splitlines() if line.startswith("worst figure:"))
+
+
+def out_of_limits(output):
+    return [line.split()[0] for line in output.splitlines() if line.endswith("out of limits")]
+
+
+def test_small_netlist_sum():
+    figures = netlist_sum.netlist_figures(SMALL_NETLIST, {"ci": 1, "ck": 2})
+    assert figures == pytest.approx(SMALL_FIGURES)
+
+
+def test_small_pair_passes(capsys):
+    assert run() == 0
+    assert capsys.readouterr().out.rstrip().endswith("pass")
+
+
+def test_real_pair_passes(capsys):
+    assert run(REAL_LOG, REAL_NETLIST, PARAMS) == 0
+    output = capsys.readouterr().out
+    names = [line.split()[0] for line in output.splitlines()[1:16]]
+    assert names == [f"{group}_{figure}" for group in ("ci", "ck", "cf0", "cf1", "cs")
+                     for figure in ("ff", "top_stray_ff", "bot_stray_ff")]
+    assert output.rstrip().endswith("pass")
+
+
+# just inside and just past the limit on either side
+@pytest.mark.parametrize("name", ["ci_ff", "ck_top_stray_ff"])
+@pytest.mark.parametrize("factor, status", [
+    (0.9899, 1),
+    (0.9901, 0),
+    (1.0099, 0),
+    (1.0101, 1),
+])
+def test_limit(capsys, tmp_path, name, factor, status):
+    log = variant(tmp_path, SMALL_LOG, printed({name: SMALL_FIGURES[name] * factor}))
+    assert run(log) == status
+    output = capsys.readouterr().out
+    assert worst_line(output).startswith(f"worst figure: {name} ")
+    assert out_of_limits(output) == ([] if status == 0 else [name])
+    assert output.rstrip().endswith("pass" if status == 0 else "fail")
+
+
+@pytest.mark.parametrize("ci_factor, ck_factor, worst", [
+    (1.02, 0.95, "ck_top_stray_ff"),
+    (1.05, 0.98, "ci_ff"),
+])
+def test_worse_figure_is_named(capsys, tmp_path, ci_factor, ck_factor, worst):
+    log = variant(tmp_path, SMALL_LOG, printed({
+        "ci_ff": SMALL_FIGURES["ci_ff"] * ci_factor,
+        "ck_top_stray_ff": SMALL_FIGURES["ck_top_stray_ff"] * ck_factor,
+    }))
+    assert run(log) == 1
+    output = capsys.readouterr().out
+    assert worst_line(output).startswith(f"worst figure: {worst} ")
+    assert out_of_limits(output) == ["ci_ff", "ck_top_stray_ff"]
+
+
+def test_swapped_plates_fail(capsys, tmp_path):
+    log = variant(tmp_path, REAL_LOG, {
+        "ci_top_stray_ff = 62.5348": "ci_top_stray_ff = 52.6611",
+        "ci_bot_stray_ff = 52.6611": "ci_bot_stray_ff = 62.5348",
+    })
+    assert run(log, REAL_NETLIST, PARAMS) == 1
+    output = capsys.readouterr().out
+    assert out_of_limits(output) == ["ci_top_stray_ff", "ci_bot_stray_ff"]
+    assert worst_line(output).startswith("worst figure: ci_bot_stray_ff ")
+
+
+def test_zero_stray_on_both_sides_passes(tmp_path):
+    netlist = variant(tmp_path, SMALL_NETLIST, {"Cw7 CK_BOT untied_substrate 1.2e-14\n": ""})
+    log = variant(tmp_path, SMALL_LOG, printed({"ck_bot_stray_ff": 0}))
+    assert run(log, netlist) == 0
+
+
+# netlists that can't be summed
+@pytest.mark.parametrize("replacements, message", [
+    ({"Cw6 CK_TOP VSS 3.1e-14": "Cw6 CK_TOP VSS 3.1e-1.4"},
+     ":14: Cw6: cannot parse '3.1e-1.4' as a capacitance"),
+    ({"Cw6 CK_TOP VSS 3.1e-14": "Cw6 CK_TOP VSS -3.1e-14"},
+     ":14: Cw6: capacitance -3.1e-14 is negative"),
+    ({"Cw8 VSS": "Lw0 CI_TOP VSS 1e-9\nCw8 VSS"},
+     ":16: Lw0: cannot parse this line inside cap_array"),
+    ({"X3 VSS VSS sky130_fd_pr__cap_mim_m3_1": "X3 VSS VSS sky130_fd_pr__cap_var_lvt"},
+     ":7: X3: only sky130_fd_pr__cap_mim_m3_1 instances are understood"),
+    ({" CK_BOT VSS\n": " VSS\n"},
+     ": net CK_BOT is not a port of cap_array"),
+    ({"X2 CK_TOP CK_BOT sky130_fd_pr__cap_mim_m3_1\n+ l=6 w=6\n": ""},
+     ": the parameter file gives 2 units between CK_TOP and CK_BOT, the netlist 1"),
+    ({"Rsubstrate untied_substrate 0 1m\n": ""},
+     ": inner net UNTIED_SUBSTRATE couples to CI_BOT but is not tied to ground"),
+    ({"Rsubstrate untied_substrate 0 1m": "Rsubstrate CI_BOT 0 1m"},
+     ":18: Rsubstrate: only a resistor from an inner net to ground is understood"),
+    ({".ends cap_array\n": ""},
+     ": no .ends for cap_array"),
+])
+def test_bad_netlist_fails(capsys, tmp_path, replacements, message):
+    netlist = variant(tmp_path, SMALL_NETLIST, replacements)
+    assert run(netlist=netlist) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{netlist}{message}" in captured.err
+
+
+# logs that give no usable figure
+@pytest.mark.parametrize("replacements, message", [
+    ({"ck_bot_stray_ff = 12\n": "ck_bot_stray_ff = -12\n"},
+     ":10: ck_bot_stray_ff: value -12 is negative"),
+    ({"ck_top_stray_ff = 32.1\n": "ck_top_stray_ff = 3.21e+\n"},
+     ":8: ck_top_stray_ff: cannot parse '3.21e+' as a number"),
+    ({"ci_ff = 79.845\n": "ci_ff = 0\n"},
+     ":5: ci_ff: value 0 is zero"),
+    ({"ci_bot_stray_ff = 20.3\n": ""},
+     ': no line "ci_bot_stray_ff = NUMBER"'),
+])
+def test_bad_log_fails(capsys, tmp_path, replacements, message):
+    log = variant(tmp_path, SMALL_LOG, replacements)
+    assert run(log) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{log}{message}" in captured.err
+
+
+def test_log_without_strays_fails(capsys):
+    log = CASES / "figures_real.txt"
+    assert run(log, REAL_NETLIST, PARAMS) == 1
+    assert f'{log}: no line "ci_top_stray_ff = NUMBER"' in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing", ["log", "netlist", "params"])
+def test_missing_file_fails(capsys, tmp_path, missing):
+    paths = {"log": SMALL_LOG, "netlist": SMALL_NETLIST, "params": SMALL_PARAMS}
+    paths[missing] = tmp_path / "absent"
+    assert run(**paths) == 1
+    assert f"{tmp_path / 'absent'}: " in capsys.readouterr().err
+
+
+def test_usage(capsys):
+    assert netlist_sum.main(["netlist_sum", str(SMALL_LOG)]) == 2
+    assert "usage:" in capsys.readouterr().err
+
+
+# the command as make would run it
+@pytest.mark.parametrize("log, status", [
+    (REAL_LOG, 0),
+    (CASES / "figures_real.txt", 1),
+])
+def test_command(log, status):
+    result = subprocess.run(
+        [sys.executable, "-m", "sugarcells.checks.netlist_sum", str(log), str(REAL_NETLIST), str(PARAMS)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == status, result.stderr

@@ -74,7 +74,7 @@ Over 30 mismatch samples at tt, beta has a mean of 1.66662 and σ = 0.00133, so 
 
 From the unit count and the kit's capacitance per area, Ci = 3 × 2.0 × 6.15² = 226.9 fF and Ck = 605.2 fF. The extracted values are 4.5 % higher because of the wiring, and `make check-figures` compares the printed Ci and Ck with this calculation on every `make test`.
 
-The bench also prints each plate's stray, which is all the capacitance on that net except its own partner plate (to VSS, the substrate and the other groups). Extraction gives one value for every corner, since only the MIM model follows the cap corner.
+The bench also prints each plate's stray, which is all the capacitance on that net except its own partner plate (to VSS, the substrate and the other groups). Extraction gives one value for every corner, since only the MIM model follows the cap corner. `make check-figures` also adds up the capacitors of the extracted netlist on each plate net and compares every printed figure at tt with that sum, within 1 % (the largest difference is 0.0005 %), which catches a bench that drives or reads the wrong plate.
 
 | group | top plate stray (fF) | bottom plate stray (fF) |
 |---|---|---|
