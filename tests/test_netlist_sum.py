@@ -19,7 +19,7 @@ SMALL_LOG = CASES / "netlist_sum_small.txt"
 SMALL_NETLIST = CASES / "netlist_sum_small.spice"
 SMALL_PARAMS = CASES / "netlist_sum_params.toml"
 
-# the small netlist summed by hand, one unit being 2.0 * 6.15 * 6.15 fF
+# sums of the small netlist worked out in the test, one unit being 2.0 * 6.15 * 6.15 fF
 SMALL_FIGURES = {
     "ci_ff": 75.645 + 4.2,
     "ci_top_stray_ff": 1.1 + 20.5,

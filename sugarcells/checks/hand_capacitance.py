@@ -39,15 +39,20 @@ def unit_ff(w, l):
     return tech.MIM_CA_FF_PER_UM2 * (w + tech.MIM_DW_UM) * (l + tech.MIM_DW_UM)
 
 
+def read_text(path, error_class):
+    """Text of an input file, or error_class naming the file."""
+    try:
+        return Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise error_class(f"{path}: file not found") from None
+    except OSError as error:
+        raise error_class(f"{path}: cannot read ({error.strerror})") from None
+
+
 def read_figures(path, groups=GROUPS):
     """Return {group: fF} from the lines "GROUP_ff = NUMBER" of a run log."""
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise FigureError(f"{path}: file not found") from None
-    except OSError as error:
-        raise FigureError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path, FigureError)
 
     names = {f"{group}_ff": group for group in groups}
     line_pattern = re.compile(r"\s*(" + "|".join(names) + r")\s*=(.*)")

@@ -14,7 +14,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from sugarcells.checks.hand_capacitance import NUMBER, FigureError, read_figures, unit_ff
+from sugarcells.checks.hand_capacitance import NUMBER, FigureError, read_figures, read_text, unit_ff
 from sugarcells.params import ParameterError, load_mim_array
 from sugarcells.tech import sky130 as tech
 
@@ -122,12 +122,7 @@ def read_unit(where, fields):
 def read_netlist(path):
     """Read the first subcircuit of an extracted netlist into a Netlist."""
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise NetlistError(f"{path}: file not found") from None
-    except OSError as error:
-        raise NetlistError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path, NetlistError)
 
     netlist = None
     resistors = []
@@ -210,12 +205,7 @@ def netlist_figures(path, counts):
 def read_strays(path, groups):
     """Return {figure name: fF} from the lines "GROUP_top_stray_ff = NUMBER" and the bottom ones."""
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise FigureError(f"{path}: file not found") from None
-    except OSError as error:
-        raise FigureError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path, FigureError)
 
     names = [f"{group}_{plate}_stray_ff" for group in groups for plate in ("top", "bot")]
     line_pattern = re.compile(r"\s*(" + "|".join(names) + r")\s*=(.*)")

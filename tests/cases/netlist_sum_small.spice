@@ -1,4 +1,4 @@
-* Two groups by hand, in the form Magic extracts cap_array
+* Two groups written for the tests, in the form Magic extracts cap_array
 .subckt cap_array CI_TOP CI_BOT CK_TOP CK_BOT VSS
 X0 CI_TOP CI_BOT sky130_fd_pr__cap_mim_m3_1 l=6 w=6
 X1 CK_TOP CK_BOT sky130_fd_pr__cap_mim_m3_1 l=6 w=6
