@@ -20,6 +20,8 @@ sugarcells/
 benches/cap_weights.sp ngspice deck for the capacitor weights
 signoff/               sign-off configuration, locked limits, pending list
 tests/                 unit tests, their cases and the planted faults
+studies/review2/       model runs behind the second review's cases
+scripts/layout_png.py  layout picture for the docs
 docs/                  design notes, review table and CI budget
 ```
 

@@ -9,17 +9,17 @@ Each step was run on its own on a clean clone with an empty HOME, under `/usr/bi
 | step | command | wall (s) | core-minutes | plan's line | plan's budget |
 |---|---|---|---|---|---|
 | apt packages | `apt-get install make patch` in .ci/run | 5.6 | 0.09 | | |
-| virtual environments | `make venv` | 68.9 | 1.12 | | |
-| unit tests | `make unit` (53 tests) | 11.1 | 0.23 | unit tests, own checks and build | 6 |
-| build | `make build` | 3.0 | 0.06 | unit tests, own checks and build | |
-| own checks on figures | `make check-figures` | 0.1 | 0.00 | unit tests, own checks and build | |
-| DRC of cap_array | `--only drc` | 12.3 | 0.25 | DRC, LVS and extraction | 20 |
-| LVS and extraction of cap_array | `--only lvs,pex` | 2.5 | 0.05 | DRC, LVS and extraction | |
-| cap_weights, 3 corners and 30 samples | `--only spec` | 5.0 | 0.30 | ota_dc ... cap_weights ... | 10 |
-| fault ck_extra_unit | `--only faults` | 15.3 | 0.49 | faults | 19 |
+| virtual environments | `make venv` | 70.4 | 1.15 | | |
+| unit tests | `make unit` (88 tests) | 10.1 | 0.24 | unit tests, own checks and build | 6 |
+| build | `make build` | 2.9 | 0.06 | unit tests, own checks and build | |
+| own checks on figures | `make check-figures` | 0.2 | 0.00 | unit tests, own checks and build | |
+| DRC of cap_array | `--only drc` | 10.5 | 0.22 | DRC, LVS and extraction | 20 |
+| LVS and extraction of cap_array | `--only lvs,pex` | 2.7 | 0.06 | DRC, LVS and extraction | |
+| cap_weights, 3 corners and 30 samples | `--only spec` | 4.6 | 0.29 | ota_dc ... cap_weights ... | 10 |
+| fault ck_extra_unit | `--only faults` | 14.7 | 0.50 | faults | 19 |
 | total | | | 2.6 | | 120 |
 
-A whole `bash .ci/run` on a clean clone took 110 s of wall time and 2.2 core-minutes (133 s of CPU). On a 2-core machine the wall time should stay under 3 minutes, because only the virtual environments and DRC take long and neither runs in parallel.
+A whole `bash .ci/run` on a clean clone, with a copy of shared/ beside it and an empty HOME, took 116 s of wall time and 2.3 core-minutes (136 s of CPU). On a 2-core machine the wall time should stay under 3 minutes, because only the virtual environments and DRC take long and neither runs in parallel.
 
 ## What is left
 
