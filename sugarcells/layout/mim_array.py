@@ -1,17 +1,13 @@
 """Common-centroid array of cap_mim_m3_1 units with a ring of dummies.
 
-Every site of the grid holds one unit and a routing channel to its right, so
-all units see the same surroundings. A channel carries one met2 track for
-each group's bottom plate and one met4 track for each group's top plate.
-The bottom plate reaches its track through a met3 finger, via2 and a met1
-stub under the other bottom tracks; the top plate through a met4 tab, via3
-and a met3 stub over the bottom tracks and under the other top tracks. Each
-top stub therefore crosses every bottom track once, so the parasitic
-capacitance between a group's own plates grows with its unit count and the
-ratios keep their value. Every group track runs between two VSS tracks, so
-no two groups couple along a channel. Top tracks end in met3 buses above the
-array and bottom tracks in met1 buses below it, so the two kinds never cross
-outside a unit.
+Every site holds one unit and a routing channel to its right, with a met2
+track for each group's bottom plate and a met4 track for each top plate, and
+every group track runs between two VSS tracks. A unit reaches its bottom
+track through a met3 finger, via2 and a met1 stub, and its top track through
+a met4 tab, via3 and a met3 stub that crosses every bottom track once, so the
+wiring between a group's own plates grows with its unit count and the ratios
+keep their value. Top tracks end in met3 buses above the array and bottom
+tracks in met1 buses below it, so the two kinds never cross outside a unit.
 """
 
 import klayout.db as kdb
