@@ -51,10 +51,14 @@ def read_text(path, error_class):
 
 def read_figures(path, groups=GROUPS):
     """Return {group: fF} from the lines "GROUP_ff = NUMBER" of a run log."""
+    values = read_named(path, [f"{group}_ff" for group in groups], zero_allowed=False)
+    return {group: values[f"{group}_ff"] for group in groups}
+
+
+def read_named(path, names, zero_allowed):
+    """Return {name: value} from the lines "NAME = NUMBER" of a run log, each name once."""
     path = Path(path)
     text = read_text(path, FigureError)
-
-    names = {f"{group}_ff": group for group in groups}
     line_pattern = re.compile(r"\s*(" + "|".join(names) + r")\s*=(.*)")
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -70,15 +74,14 @@ def read_figures(path, groups=GROUPS):
             raise FigureError(f"{where}: value {raw} is not finite")
         if value < 0:
             raise FigureError(f"{where}: value {raw} is negative, which points at a swapped sign")
-        if value == 0:
+        if value == 0 and not zero_allowed:
             raise FigureError(f"{where}: value {raw} is zero")
-        group = names[name]
-        if group in figures and figures[group] != value:
-            raise FigureError(f"{where}: printed twice with different values, {figures[group]:g} and {value:g}")
-        figures[group] = value
+        if name in figures and figures[name] != value:
+            raise FigureError(f"{where}: printed twice with different values, {figures[name]:g} and {value:g}")
+        figures[name] = value
 
-    for name, group in names.items():
-        if group not in figures:
+    for name in names:
+        if name not in figures:
             raise FigureError(f"{path}: no line \"{name} = NUMBER\"")
     return figures
 
@@ -124,12 +127,20 @@ def main(argv):
     rows = compare(hand, measured)
     print(f"{'group':<6} {'hand fF':>10} {'measured fF':>12} {'ratio':>8}")
     for group, hand_value, measured_value, ratio, passed in rows:
-        verdict = "" if passed else "  out of limits"
-        print(f"{group:<6} {hand_value:>10.2f} {measured_value:>12.2f} {ratio:>8.4f}{verdict}")
+        print(f"{group:<6} {hand_value:>10.2f} {measured_value:>12.2f} {ratio:>8.4f}{mark(passed)}")
 
     worst = max(rows, key=lambda row: excess(row[3]))
     print(f"worst group: {worst[0]} at {worst[3]:.4f}, limits {LOW:.2f} to {HIGH:.2f}")
-    if all(row[4] for row in rows):
+    return verdict(row[4] for row in rows)
+
+
+def mark(passed):
+    return "" if passed else "  out of limits"
+
+
+def verdict(passes):
+    """Print pass or fail for a table's rows and return the exit code."""
+    if all(passes):
         print("pass")
         return 0
     print("fail")

@@ -14,7 +14,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from sugarcells.checks.hand_capacitance import NUMBER, FigureError, read_figures, read_text, unit_ff
+from sugarcells.checks.hand_capacitance import (NUMBER, FigureError, mark, read_figures, read_named,
+                                                 read_text, unit_ff, verdict)
 from sugarcells.params import ParameterError, load_mim_array
 from sugarcells.tech import sky130 as tech
 
@@ -204,33 +205,8 @@ def netlist_figures(path, counts):
 
 def read_strays(path, groups):
     """Return {figure name: fF} from the lines "GROUP_top_stray_ff = NUMBER" and the bottom ones."""
-    path = Path(path)
-    text = read_text(path, FigureError)
-
     names = [f"{group}_{plate}_stray_ff" for group in groups for plate in ("top", "bot")]
-    line_pattern = re.compile(r"\s*(" + "|".join(names) + r")\s*=(.*)")
-    figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = line_pattern.fullmatch(line)
-        if not match:
-            continue
-        name, raw = match.group(1), match.group(2).strip()
-        where = f"{path}:{number}: {name}"
-        if not NUMBER.fullmatch(raw):
-            raise FigureError(f"{where}: cannot parse {raw!r} as a number")
-        value = float(raw)
-        if not math.isfinite(value):
-            raise FigureError(f"{where}: value {raw} is not finite")
-        if value < 0:
-            raise FigureError(f"{where}: value {raw} is negative, which points at a swapped sign")
-        if name in figures and figures[name] != value:
-            raise FigureError(f"{where}: printed twice with different values, {figures[name]:g} and {value:g}")
-        figures[name] = value
-
-    for name in names:
-        if name not in figures:
-            raise FigureError(f"{path}: no line \"{name} = NUMBER\"")
-    return figures
+    return read_named(path, names, zero_allowed=True)
 
 
 def difference(summed, printed):
@@ -267,16 +243,11 @@ def main(argv):
     rows = compare(figures, printed)
     print(f"{'figure':<18} {'netlist fF':>11} {'printed fF':>11} {'difference':>12}")
     for name, netlist_value, printed_value, relative, passed in rows:
-        verdict = "" if passed else "  out of limits"
-        print(f"{name:<18} {netlist_value:>11.3f} {printed_value:>11.3f} {100 * relative:>+10.4f} %{verdict}")
+        print(f"{name:<18} {netlist_value:>11.3f} {printed_value:>11.3f} {100 * relative:>+10.4f} %{mark(passed)}")
 
     worst = max(rows, key=lambda row: abs(row[3]))
     print(f"worst figure: {worst[0]} at {100 * worst[3]:+.4f} %, limit {100 * LIMIT:g} %")
-    if all(row[4] for row in rows):
-        print("pass")
-        return 0
-    print("fail")
-    return 1
+    return verdict(row[4] for row in rows)
 
 
 if __name__ == "__main__":
