@@ -26,9 +26,10 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-$(VENV_HDL21)/done: requirements-hdl21.txt
+# hdl21 7.0.0 installs on Python 3.11 and 3.12 only, which need not be python3
+$(VENV_HDL21)/done: requirements-hdl21.txt scripts/hdl21_python.sh
 	rm -rf $(VENV_HDL21)
-	$(PYTHON) -m venv $(VENV_HDL21)
+	python=$$(sh scripts/hdl21_python.sh) && $$python -m venv $(VENV_HDL21)
 	$(VENV_HDL21)/bin/pip install --quiet --disable-pip-version-check -r requirements-hdl21.txt
 	touch $@
 
@@ -59,9 +60,9 @@ test: unit
 	$(MAKE) signoff
 	$(MAKE) check-figures
 
-picture: docs/cap_array.png
+picture: doc/cap_array.png
 
-docs/cap_array.png: build/gds/cap_array.gds scripts/layout_png.py
+doc/cap_array.png: build/gds/cap_array.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
 
 clean:

@@ -10,28 +10,58 @@ from sugarcells.checks import netlist_sum
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FIXTURES = ROOT / "tests" / "fixtures"
-PARAMS = ROOT / "cells" / "cap_array.toml"
-
-REAL_LOG = FIXTURES / "cap_weights_tt.txt"
-REAL_NETLIST = FIXTURES / "cap_array_extracted.spice"
-SMALL_LOG = CASES / "netlist_sum_small.txt"
 SMALL_NETLIST = CASES / "netlist_sum_small.spice"
 SMALL_PARAMS = CASES / "netlist_sum_params.toml"
+FIVE_NETLIST = CASES / "netlist_sum_five.spice"
+FIVE_PARAMS = CASES / "netlist_sum_five_params.toml"
 
-# sums of the small netlist worked out in the test, one unit being 2.0 * 6.15 * 6.15 fF
+# one 6 by 6 um unit, 2.0 * 6.15 * 6.15 fF
+UNIT = 75.645
+
+# Sums of the two netlists, added up from their lines in the order the bench prints
+# them. The table follows the parameter file instead, group by group.
 SMALL_FIGURES = {
-    "ci_ff": 75.645 + 4.2,
+    "ci_ff": UNIT + 4.2,
+    "ck_ff": 2 * UNIT + 8.0,
     "ci_top_stray_ff": 1.1 + 20.5,
-    "ci_bot_stray_ff": 15.0 + 5.3,
-    "ck_ff": 2 * 75.645 + 8.0,
     "ck_top_stray_ff": 1.1 + 31.0,
+    "ci_bot_stray_ff": 15.0 + 5.3,
     "ck_bot_stray_ff": 12.0,
 }
 
+FIVE_FIGURES = {
+    "ci_ff": UNIT + 3.6,
+    "ck_ff": 2 * UNIT + 7.5,
+    "cf0_ff": 2 * UNIT + 6.1,
+    "cf1_ff": 3 * UNIT + 8.8,
+    "cs_ff": UNIT + 3.3,
+    "ci_top_stray_ff": 22.0 + 1.4,
+    "ck_top_stray_ff": 1.4 + 34.0,
+    "cf0_top_stray_ff": 0.9 + 29.0,
+    "cf1_top_stray_ff": 0.9 + 41.0,
+    "cs_top_stray_ff": 19.0,
+    "ci_bot_stray_ff": 17.0,
+    "ck_bot_stray_ff": 26.0,
+    "cf0_bot_stray_ff": 23.0,
+    "cf1_bot_stray_ff": 35.0 + 1.2,
+    "cs_bot_stray_ff": 1.2 + 15.0,
+}
 
-def run(log=SMALL_LOG, netlist=SMALL_NETLIST, params=SMALL_PARAMS):
+FIVE_PLATE_FIGURES = {name: value for name, value in FIVE_FIGURES.items() if "stray" not in name}
+
+
+def run(log, netlist=SMALL_NETLIST, params=SMALL_PARAMS):
     return netlist_sum.main(["netlist_sum", str(log), str(netlist), str(params)])
+
+
+def write_log(tmp_path, figures):
+    """Write a run log printing each figure as "NAME = VALUE", between two lines the reader skips."""
+    lines = ["No. of Data Rows : 1"]
+    lines += [f"{name} = {value}" for name, value in figures.items()]
+    lines.append("beta = 1.667")
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def variant(tmp_path, source, replacements):
@@ -43,11 +73,6 @@ def variant(tmp_path, source, replacements):
     path = tmp_path / source.name
     path.write_text(text)
     return path
-
-
-def printed(values):
-    """Log replacements that print the given figures in place of the small log's."""
-    return {f"{name} = {SMALL_FIGURES[name]:g}\n": f"{name} = {value:g}\n" for name, value in values.items()}
 
 
 def worst_line(output):
@@ -63,13 +88,19 @@ def test_small_netlist_sum():
     assert figures == pytest.approx(SMALL_FIGURES)
 
 
-def test_small_pair_passes(capsys):
-    assert run() == 0
+def test_five_group_netlist_sum():
+    counts = {"ci": 1, "ck": 2, "cf0": 2, "cf1": 3, "cs": 1}
+    figures = netlist_sum.netlist_figures(FIVE_NETLIST, counts)
+    assert figures == pytest.approx(FIVE_FIGURES)
+
+
+def test_small_pair_passes(capsys, tmp_path):
+    assert run(write_log(tmp_path, SMALL_FIGURES)) == 0
     assert capsys.readouterr().out.rstrip().endswith("pass")
 
 
-def test_real_pair_passes(capsys):
-    assert run(REAL_LOG, REAL_NETLIST, PARAMS) == 0
+def test_five_group_pair_passes(capsys, tmp_path):
+    assert run(write_log(tmp_path, FIVE_FIGURES), FIVE_NETLIST, FIVE_PARAMS) == 0
     output = capsys.readouterr().out
     names = [line.split()[0] for line in output.splitlines()[1:16]]
     assert names == [f"{group}_{figure}" for group in ("ci", "ck", "cf0", "cf1", "cs")
@@ -86,7 +117,7 @@ def test_real_pair_passes(capsys):
     (1.0101, 1),
 ])
 def test_limit(capsys, tmp_path, name, factor, status):
-    log = variant(tmp_path, SMALL_LOG, printed({name: SMALL_FIGURES[name] * factor}))
+    log = write_log(tmp_path, SMALL_FIGURES | {name: SMALL_FIGURES[name] * factor})
     assert run(log) == status
     output = capsys.readouterr().out
     assert worst_line(output).startswith(f"worst figure: {name} ")
@@ -99,10 +130,10 @@ def test_limit(capsys, tmp_path, name, factor, status):
     (1.05, 0.98, "ci_ff"),
 ])
 def test_worse_figure_is_named(capsys, tmp_path, ci_factor, ck_factor, worst):
-    log = variant(tmp_path, SMALL_LOG, printed({
+    log = write_log(tmp_path, SMALL_FIGURES | {
         "ci_ff": SMALL_FIGURES["ci_ff"] * ci_factor,
         "ck_top_stray_ff": SMALL_FIGURES["ck_top_stray_ff"] * ck_factor,
-    }))
+    })
     assert run(log) == 1
     output = capsys.readouterr().out
     assert worst_line(output).startswith(f"worst figure: {worst} ")
@@ -110,11 +141,11 @@ def test_worse_figure_is_named(capsys, tmp_path, ci_factor, ck_factor, worst):
 
 
 def test_swapped_plates_fail(capsys, tmp_path):
-    log = variant(tmp_path, REAL_LOG, {
-        "ci_top_stray_ff = 62.5348": "ci_top_stray_ff = 52.6611",
-        "ci_bot_stray_ff = 52.6611": "ci_bot_stray_ff = 62.5348",
+    log = write_log(tmp_path, FIVE_FIGURES | {
+        "ci_top_stray_ff": FIVE_FIGURES["ci_bot_stray_ff"],
+        "ci_bot_stray_ff": FIVE_FIGURES["ci_top_stray_ff"],
     })
-    assert run(log, REAL_NETLIST, PARAMS) == 1
+    assert run(log, FIVE_NETLIST, FIVE_PARAMS) == 1
     output = capsys.readouterr().out
     assert out_of_limits(output) == ["ci_top_stray_ff", "ci_bot_stray_ff"]
     assert worst_line(output).startswith("worst figure: ci_bot_stray_ff ")
@@ -122,7 +153,7 @@ def test_swapped_plates_fail(capsys, tmp_path):
 
 def test_zero_stray_on_both_sides_passes(tmp_path):
     netlist = variant(tmp_path, SMALL_NETLIST, {"Cw7 CK_BOT untied_substrate 1.2e-14\n": ""})
-    log = variant(tmp_path, SMALL_LOG, printed({"ck_bot_stray_ff": 0}))
+    log = write_log(tmp_path, SMALL_FIGURES | {"ck_bot_stray_ff": 0})
     assert run(log, netlist) == 0
 
 
@@ -149,57 +180,59 @@ def test_zero_stray_on_both_sides_passes(tmp_path):
 ])
 def test_bad_netlist_fails(capsys, tmp_path, replacements, message):
     netlist = variant(tmp_path, SMALL_NETLIST, replacements)
-    assert run(netlist=netlist) == 1
+    assert run(write_log(tmp_path, SMALL_FIGURES), netlist) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert f"{netlist}{message}" in captured.err
 
 
-# logs that give no usable figure
-@pytest.mark.parametrize("replacements, message", [
-    ({"ck_bot_stray_ff = 12\n": "ck_bot_stray_ff = -12\n"},
-     ":10: ck_bot_stray_ff: value -12 is negative"),
-    ({"ck_top_stray_ff = 32.1\n": "ck_top_stray_ff = 3.21e+\n"},
-     ":8: ck_top_stray_ff: cannot parse '3.21e+' as a number"),
-    ({"ci_ff = 79.845\n": "ci_ff = 0\n"},
-     ":5: ci_ff: value 0 is zero"),
-    ({"ci_bot_stray_ff = 20.3\n": ""},
+# logs that give no usable figure, None leaving the line out
+@pytest.mark.parametrize("changes, message", [
+    ({"ck_bot_stray_ff": "-12"},
+     ":7: ck_bot_stray_ff: value -12 is negative"),
+    ({"ck_top_stray_ff": "3.21e+"},
+     ":5: ck_top_stray_ff: cannot parse '3.21e+' as a number"),
+    ({"ci_ff": "0"},
+     ":2: ci_ff: value 0 is zero"),
+    ({"ci_bot_stray_ff": None},
      ': no line "ci_bot_stray_ff = NUMBER"'),
 ])
-def test_bad_log_fails(capsys, tmp_path, replacements, message):
-    log = variant(tmp_path, SMALL_LOG, replacements)
+def test_bad_log_fails(capsys, tmp_path, changes, message):
+    figures = {name: value for name, value in (SMALL_FIGURES | changes).items() if value is not None}
+    log = write_log(tmp_path, figures)
     assert run(log) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert f"{log}{message}" in captured.err
 
 
-def test_log_without_strays_fails(capsys):
-    log = CASES / "figures_real.txt"
-    assert run(log, REAL_NETLIST, PARAMS) == 1
+def test_log_without_strays_fails(capsys, tmp_path):
+    log = write_log(tmp_path, FIVE_PLATE_FIGURES)
+    assert run(log, FIVE_NETLIST, FIVE_PARAMS) == 1
     assert f'{log}: no line "ci_top_stray_ff = NUMBER"' in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("missing", ["log", "netlist", "params"])
 def test_missing_file_fails(capsys, tmp_path, missing):
-    paths = {"log": SMALL_LOG, "netlist": SMALL_NETLIST, "params": SMALL_PARAMS}
+    paths = {"log": write_log(tmp_path, SMALL_FIGURES), "netlist": SMALL_NETLIST, "params": SMALL_PARAMS}
     paths[missing] = tmp_path / "absent"
     assert run(**paths) == 1
     assert f"{tmp_path / 'absent'}: " in capsys.readouterr().err
 
 
 def test_usage(capsys):
-    assert netlist_sum.main(["netlist_sum", str(SMALL_LOG)]) == 2
+    assert netlist_sum.main(["netlist_sum", "run.log"]) == 2
     assert "usage:" in capsys.readouterr().err
 
 
 # the command as make would run it
-@pytest.mark.parametrize("log, status", [
-    (REAL_LOG, 0),
-    (CASES / "figures_real.txt", 1),
+@pytest.mark.parametrize("figures, status", [
+    (FIVE_FIGURES, 0),
+    (FIVE_PLATE_FIGURES, 1),
 ])
-def test_command(log, status):
+def test_command(tmp_path, figures, status):
+    log = write_log(tmp_path, figures)
     result = subprocess.run(
-        [sys.executable, "-m", "sugarcells.checks.netlist_sum", str(log), str(REAL_NETLIST), str(PARAMS)],
+        [sys.executable, "-m", "sugarcells.checks.netlist_sum", str(log), str(FIVE_NETLIST), str(FIVE_PARAMS)],
         cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == status, result.stderr

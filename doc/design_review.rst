@@ -1,0 +1,322 @@
+Design review status
+====================
+
+The architecture was read three times for ways in which the converter or its
+checks could fail. The first reading raised R1 to R12 and a minor finding, the
+second S1 to S6, and the reading of the second revision T1 to T5 and two
+unnumbered findings. This table gives, for each finding, the failing case, its
+severity, the fix that the design now carries (or why there is none), the test
+or run that covers it today, and the step of the order of work that will cover
+it where nothing does yet.
+
+The severities of the T findings are the reviewer's. The others are ours,
+graded by what the failing case does:
+
+- high: a built part would miss a binding row of the specification, or cannot
+  work at all
+- medium: a check or row passes a part that fails, or the failure shows only in
+  one corner, mode or fault
+- low: the way of working, or a numerical detail of a test
+
+Four fixes became the second revision of the architecture itself: the fully
+differential integrator (S1), offset storage in the OTA (S2, T4), one feedback
+factor for every transfer with the radix-only decoder (S3, T3), and START
+captured on a rising CLK edge (S4). The table says so where it applies.
+
+The six cases of the second review were run on the map model before the second
+revision, and `second_review_cases.md <second_review_cases.md>`_ gives those
+runs in full. A case that holds and whose fix is not built yet stays in
+signoff/pending as a ``miss:review2_*`` row.
+
+Steps of the order of work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - step
+     - what it builds
+   * - 1
+     - foundation and the single-ended capacitor array through sign-off (done)
+   * - 2
+     - reference model with the voltage mapping, bit_length study, error budget and β estimator
+   * - 3
+     - ``make check-centroid`` with centroid_cut, and the array gallery
+   * - 4
+     - the differential capacitor array at the budget's unit size, beta rows and ck_extra_unit
+   * - 5
+     - mos, diff pair, current mirror and guard rings with their gallery, ``make check-rings`` and guard_ring_deleted
+   * - 6
+     - OTA schematic with common-mode feedback and offset storage, benches ota_dc, ota_settling and ota_offset
+   * - 7
+     - OTA layout through sign-off, with ota_tail_half_width
+   * - 8
+     - transmission gate, integrator switches, mux4, and the integrator with map_fit on its schematic
+   * - 9
+     - comparator with comparator_offset, the clocks and power-down
+   * - 10
+     - the converter laid out whole, clean in DRC and LVS
+   * - 11
+     - convert, wake, powerdown and map_fit on the extracted converter, with the case list and miss rows
+   * - 12
+     - crossings, datasheet and the first release
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 30 8
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - R1
+     - Ck is switched onto the output on the strobe edge and pulls it toward
+       VCM while the latch decides. A 70 % pull makes θ = 1.2 act like 0.5.
+     - high
+     - Strobe on early φB, Ck and Cf0's reference on late φB, with the gap
+       covering the latch decision at ss_cold.
+     - Nothing yet. Step 9 (clocks bench, early-to-late delay against the
+       latch decision at ss_cold), step 11 (convert at θ = 1.2 and 1.8 at
+       every corner).
+     - open
+   * - R2
+     - Eq. (16) read with V_i1 = 1 V puts 1.2 V too much on x(n+1) and rails
+       the OTA on the first bit.
+     - high
+     - The voltage-mapping table of the differential integrator (left plates
+       at VCM on φA, Cf0 and Cf1 sampling VREFP or VREFN per half). This table
+       is part of the second revision.
+     - Nothing yet. Step 2 (``sugarcells.model`` holds the mapping and its
+       tests run it).
+     - open
+   * - R3
+     - ota_tail_half_width cannot fail ota_gain, because gm·ro moves only a
+       few dB.
+     - medium
+     - The fault is caught by the project row ota_settling, whose limit comes
+       from the error budget.
+     - Nothing yet. Step 6 (ota_settling), step 7 (the fault with
+       ``fails = "spec:ota_settling"``).
+     - open
+   * - R4
+     - The θ ends have margin on the outward side only. 6 mV of threshold
+       error at θ = 1.8 gives 1.79 times the decode limit, and decode_error
+       runs without mismatch.
+     - high
+     - One-sided ends in the budget, a comparator_offset row over 30 samples
+       (3σ), wake_time at all three θ.
+     - wake_time is written at θ = 1.2, 1.5 and 1.8 in the locked
+       specification. Step 2 (budget), step 9 (comparator_offset), step 11
+       (wake).
+     - open
+   * - R5
+     - IBIAS in power-down was undefined, so powerdown_current read either
+       leakage only or a bench with no DC path.
+     - medium
+     - The IBIAS source stays connected with compliance to VDD, the block
+       opens the IBIAS path, its pin current counts, and wake includes the
+       mirror's start-up.
+     - Nothing yet. Step 6 (power-down switches of the OTA), step 11
+       (powerdown and wake benches).
+     - open
+   * - R6
+     - A 1 µm transmission gate at 0.9 V measures 1.03 MΩ at ss, -40 °C and
+       1.62 V, so Ck's switches would need about 170 µm.
+     - high
+     - Summing nodes sit low with plain nfet switches, and the switches at the
+       outputs and references are lvt transmission gates sized from their
+       ss_cold on-resistance. The first fix named a pfet-input OTA, which the
+       second revision replaced with an nfet_01v8 input pair behind offset
+       storage.
+     - Nothing yet. Step 2 (switch column of the budget), step 8 (switches),
+       step 12 (crossings).
+     - open
+   * - R7
+     - check-centroid with a bar of a tenth of a pitch passed a swap of
+       adjacent Ck and Cf1 units.
+     - medium
+     - Exact placement with zero offset, a 10 nm bar, and centroid_cut as the
+       smallest swap.
+     - ``test_group_centroids_at_array_centre`` in tests/test_layout.py, on
+       the generator's own placement. Step 3 (``make check-centroid`` from
+       the GDS by connectivity, with centroid_cut).
+     - in part
+   * - R8
+     - Settling in a 44 ns φA with 0.2 pF units needs about 1 mS and 250 µA,
+       against the 150 µA row.
+     - high
+     - The budget has current and leakage columns and chooses the unit, gm,
+       topology and switch sizes together.
+     - Nothing yet. Step 2 (budget), step 11 (active_current).
+     - open
+   * - R9
+     - The beta and gain rows are looser than the decode row. Decoding with
+       5/3, β 1 % off gives 3.9 times the decode limit.
+     - high
+     - Project rows from the budget, the β estimator, and decode_error over
+       mismatch by a make target outside CI.
+     - The beta and beta_mismatch rows in ``make test``.
+       ``studies/review2/case1_ck_stray.py`` finds the decode limit at β
+       within ±0.21 % of 5/3. Step 2 (estimator and budget), step 11
+       (``make mc``).
+     - in part
+   * - R10
+     - A minimum-length pfet_01v8 leaks 32 to 57 nA/µm at ff_hot, so 20 µm of
+       off pfet fills the 1 µA row.
+     - high
+     - Every pfet that is off in power-down is at L ≥ 0.25 µm or hvt, and the
+       budget keeps a leakage column.
+     - Nothing yet. Step 2 (leakage column), steps 6 to 9 (device choice),
+       step 11 (powerdown at ff_hot).
+     - open
+   * - R11
+     - Three corners by three thresholds at 24 to 116 s per conversion leave
+       room for few conversions.
+     - medium
+     - A measured CI budget, each bench's cost recorded, and a CI case list
+       from the model.
+     - doc/ci-budget.md, measured with ``.ci/run`` on a clean clone. Step 11
+       (case list).
+     - in part
+   * - R12
+     - The order of work packed too much into its steps and fixed the unit
+       before the budget.
+     - low
+     - Steps of about three hours, the unit kept as a parameter.
+     - tests/test_params.py (unit size read from cells/cap_array.toml, sides
+       below the kit's minimum refused). Step 4 sets the unit from the
+       budget.
+     - in part
+   * - minor
+     - The decode error reaches the bound exactly at x = 0 and x = s, and
+       floating point puts it about 3e-16 above.
+     - low
+     - The bound test has a tolerance of a few units in the last place.
+     - Nothing yet. Step 2 (model tests).
+     - open
+   * - S1
+     - A stray on Ck's switched plate adds to β at 1/Ci per farad. 0.80 fF
+       uses the whole decode limit.
+     - high
+     - The fully differential integrator of the second revision, with Ck of
+       each half sampling the opposite output.
+     - ``studies/review2/case1_ck_stray.py`` (the failing case on the single-
+       ended map). Step 4 (couplings of the differential array), step 8
+       (map_fit on the schematic integrator with the extracted array), step
+       11 (map_fit on the extracted converter).
+     - open, miss:review2_ck_stray
+   * - S2
+     - OTA offset shifts the threshold by about 2.9 Vos and offsets the
+       sample, and no row limited it. About 1 mV uses the θ-end margin.
+     - high
+     - Offset storage in the OTA, part of the second revision, and the
+       project row ota_offset (30 samples, 3σ).
+     - ``studies/review2/case2_ota_offset.py``. Step 2 (budget share), step 6
+       (ota_offset).
+     - open, miss:review2_ota_offset
+   * - S3
+     - Cf0, Cf1 and Ck transferred on the φA that moved Cs, putting one domain
+       unit on x(0).
+     - high
+     - Ck, Cf0 and Cf1 sample VCM in the sampling clock and carry no charge on
+       φT, so every transfer has one feedback factor. This is part of the
+       second revision.
+     - ``studies/review2/case3_first_phase.py``. Step 8 (x(1) against the
+       input on the integrator), step 9 (φT in the clocks), step 11
+       (convert).
+     - open, miss:review2_first_phase
+   * - S4
+     - START and BIT had no CLK edge, and a stream framed one clock off errs
+       by 85 to 108 times the limit.
+     - high
+     - START captured on a rising CLK edge, part of the second revision, with
+       setup, hold and BIT valid times against CLK in the datasheet.
+     - ``studies/review2/case4_start_edge.py``. Step 9 (clocks bench at
+       ss_cold and ff_hot), step 11 (convert and wake on CLK edges), step 12
+       (datasheet).
+     - open, miss:review2_start_edge
+   * - S5
+     - Power-down current was measured in one state, so 17.5 µm of
+       minimum-length pfet that is off only with CLK high goes unseen.
+     - medium
+     - PD forces every node and resets the SR latch, off pfets are long or
+       hvt, and the bench takes all 16 states of CLK, START and SEL[1:0].
+     - ``studies/review2/case5_powerdown_states.py``. Step 9 (power-down),
+       step 11 (powerdown bench).
+     - open, miss:review2_powerdown_states
+   * - S6
+     - Thirteen zeros decode within the limit of any input from 1.113 to
+       1.136, so wake_time can pass on a stuck BIT.
+     - medium
+     - wake runs the hardest inputs of convert.csv, none near 9/8 or 15/8,
+       and counts from the first conversion after which every conversion
+       decodes within the limit.
+     - ``studies/review2/case6_wake_fixed_point.py``. Step 11 (wake).
+     - open, miss:review2_wake_stuck_bit
+   * - T1
+     - The CI budget added up to exactly 60 minutes on two idle cores, with
+       nothing for installs or the gallery.
+     - high
+     - Wall time on two cores along the critical path, a 50-minute target,
+       lines for the installs and the gallery, and fewer conversions (never
+       fewer corners or thresholds) for a bench over its line.
+     - doc/ci-budget.md, with the install step measured without a pip cache
+       on two cores. Each later step measures its benches.
+     - in part
+   * - T2
+     - When B = gβ exceeds 5/3 the edge two-cycle moves into the domain, and
+       β 0.3 % high at 80 dB gives 0.95 of the decode limit at x = 3.
+     - medium, high with a high-gain OTA
+     - The budget carries the edge terms, the OTA gain has an upper bound,
+       and the project row map_edges holds B below 5/3 by the 3σ spread.
+     - Nothing yet. Step 2 (model and budget), step 6 (ota_dc prints the
+       greatest gain), steps 8 and 11 (map_edges).
+     - open
+   * - T3
+     - One estimated β in the eq. (6) decoder leaves 3.8 times the decode
+       limit at 60 dB.
+     - medium
+     - The radix-only decoder and estimator of the second revision, with the
+       reference terms fixed at 3 and 2.
+     - Nothing yet. Step 2 (a model test at 60 dB fails the eq. (6) form).
+     - open
+   * - T4
+     - Ci left across the OTA in unity gain stores Vos, and a reset switch
+       across Ci leaves the storage capacitors empty.
+     - medium
+     - A switch in series with Ci opens during φC while Ci is shorted. This
+       is part of the offset storage of the second revision.
+     - Nothing yet. Step 6 (the series switch in ota_settling, ota_offset on
+       the integrator's x(0) with AIN = VREFN).
+     - open
+   * - T5
+     - The lvt switch pfet leaks 0.41 µA/µm at ff_hot, so 4 µm of it with VDD
+       on its source fills the 1 µA row.
+     - medium
+     - Switched nodes parked at VSS or VCM, lvt pfets off in power-down only
+       with both terminals well below VDD, and lvt figures in the leakage
+       column.
+     - Nothing yet. Step 2 (leakage column), step 9 (power-down), step 11
+       (powerdown at ff_hot).
+     - open
+   * - T, input pair
+     - A pfet_01v8 input pair needs 1.08 to 1.20 V of Vsg at ss_cold and
+       cannot sit at the output common mode during offset storage.
+     - medium
+     - An nfet_01v8 input pair, or a pfet_01v8_lvt pair in weak inversion.
+     - Nothing yet. Step 6 (ota_dc and ota_offset at ss_cold).
+     - open
+   * - T, odd grid
+     - Exact centroids for groups of 3 and 9 units need an odd-by-odd grid of
+       sites, or a 10 nm bar fails the design itself.
+     - low
+     - Odd-by-odd grids. cap_array uses 5 × 7 inner sites.
+     - ``test_group_centroids_at_array_centre`` on the single-ended array.
+       Steps 3 and 4 (``make check-centroid`` on the differential array).
+     - in part

@@ -2,9 +2,9 @@
 
 sugarcells is a Python library of SKY130 layout primitives, and the switched-capacitor A/D converter that we build from it. The converter follows "Circuit Implementation of an A/D Converter Based on the Negative β-Map with a Discrete-Time Integrator" (section 3.2, the damped integrator of eq. (15)) with β = 5/3, s = 3 and L = 13 bit clocks per conversion at 10 MHz. It is meant for sensor nodes that wake, convert within microseconds and sleep again, so the specification (signoff/negbeta_adc.limits.toml) asks for a short wake time and under 1 µA in power-down as well as the decode accuracy.
 
-So far the capacitor array is built: 29 cap_mim_m3_1 units (Ci 3, Ck 8, Cf0 6, Cf1 9, Cs 3) in an exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS and its extracted weights meet the beta rows at every corner and over 30 mismatch samples. Its design is described in [docs/cap_array.md](docs/cap_array.md). The other blocks are listed in signoff/pending until they exist.
+So far the capacitor array is built: 29 cap_mim_m3_1 units (Ci 3, Ck 8, Cf0 6, Cf1 9, Cs 3) in an exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS and its extracted weights meet the beta rows at every corner and over 30 mismatch samples. Its design is described in [doc/cap_array.md](doc/cap_array.md). The other blocks are listed in signoff/pending until they exist.
 
-![cap_array](docs/cap_array.png)
+![cap_array](doc/cap_array.png)
 
 ## Sources
 
@@ -21,21 +21,28 @@ benches/cap_weights.sp ngspice deck for the capacitor weights
 signoff/               sign-off configuration, locked limits, pending list
 tests/                 unit tests, their cases and the planted faults
 studies/review2/       model runs behind the second review's cases
-scripts/layout_png.py  layout picture for the docs
-docs/                  design notes, review table and CI budget
+scripts/
+  layout_png.py        layout picture for the docs
+  hdl21_python.sh      finds a Python that Hdl21 installs on
+doc/                   design notes, design review status, CI budget
 ```
 
 ## Build and test
 
-The project needs the machine's `signoff` command, which judges DRC, LVS, extraction and every row of the specification. It also calls ngspice, Magic, Netgen and KLayout, and a PDK under `$PDK_ROOT` (sky130A). Everything else installs itself into two virtual environments on first use: `.venv` (klayout, numpy, pytest) and `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0).
+The project needs the machine's `signoff` command, which judges DRC, LVS, extraction and every row of the specification. It also calls ngspice, Magic, Netgen and KLayout, and a PDK under `$PDK_ROOT` (sky130A). Everything else installs itself on first use: make and patch from Debian's packages, and two virtual environments, `.venv` (klayout, numpy, pytest) on `python3` and `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). hdl21 7.0.0 installs on Python 3.11 or 3.12 only, so the Hdl21 environment is made with python3.11 where it exists (or the interpreter named in `HDL21_PYTHON`), and the build stops with the version it found when there is none.
+
+On a fresh machine these two commands do all the set-up:
+
+    apt-get update && apt-get install -y make patch && make    # the converter's sign-off run
+    bash .ci/run                                               # what CI runs: the same installs, then make test
 
 | command | what it does |
 |---|---|
-| `make` | builds every view into build/, runs `signoff run signoff/negbeta_adc.toml`, leaves spec/table.md and prints signoff/pending |
+| `make` | builds every view into build/, runs `signoff run signoff/negbeta_adc.toml`, which leaves its table in build/signoff/negbeta_adc/spec/table.md, and prints signoff/pending |
 | `make test` | runs the unit tests, then the same as `make`, then our checks on the figures that the benches printed |
-| `make picture` | redraws docs/cap_array.png from the layout with `klayout -zz` |
+| `make picture` | redraws doc/cap_array.png from the layout with `klayout -zz` |
 
-Only a run whose last signoff line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the normal state while blocks are missing.
+Only a signoff run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the normal state while blocks are missing.
 
 The schematic netlists come from Hdl21. If Hdl21 stops installing, the fallback is plain ngspice netlists written from Python with the same parameter files.
 
@@ -47,7 +54,7 @@ The schematic netlists come from Hdl21. If Hdl21 stops installing, the fallback 
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone, on the extracted array (see docs/cap_array.md for the whole table).
+The figures below come from `bash .ci/run` on a clean clone, on the extracted array (see doc/cap_array.md for the whole table).
 
 | row | limit | measured |
 |---|---|---|

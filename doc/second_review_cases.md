@@ -1,43 +1,23 @@
-# Review status
+# Second review cases
 
-The design review of the architecture raised twelve findings (R1 to R12) and a minor one, each a way in which the converter or its checks could fail, and the plan took a fix for each. The table names the test or run that covers each fix today, or the step of the plan's order of work that will. Only the capacitor array is built so far (cap_array through DRC, LVS, extraction and the beta rows), so most rows are still open.
-
-| finding | failure | covered by | state |
-|---|---|---|---|
-| R1 | Ck pulls the output while the latch decides | strobe on early φB, Ck and Cf0 on late φB in clocks (step 8), convert at ss_cold (step 10) | open |
-| R2 | eq. (16) read literally rails the OTA | voltage mapping in the reference model and its tests (step 2) | open |
-| R3 | tail fault cannot fail ota_gain | ota_settling (step 5), ota_tail_half_width (step 6) | open |
-| R4 | θ ends have margin on one side only | error budget (step 2), comparator_offset (step 8), wake_time at three θ (step 10) | open |
-| R5 | IBIAS undefined in power-down | OTA power-down switches (step 5), powerdown bench (step 10) | open |
-| R6 | switches near off at 0.9 V at ss_cold | error budget (step 2), switches sized at ss_cold (step 7), crossings (step 11) | open |
-| R7 | check-centroid passed a cut array | test_group_centroids_at_array_centre in tests/test_layout.py on the generator's placement, then `make check-centroid` with centroid_cut (step 3) | in part |
-| R8 | current and settling fight over the unit | current and leakage columns of the error budget (step 2), active_current (step 10) | open |
-| R9 | β and gain rows looser than the decode row | beta and beta_mismatch met in `make signoff`, budget rows and β estimator (step 2), decode over mismatch by make target (step 10) | in part |
-| R10 | power-down leakage at ff_hot | leakage column (step 2), long or hvt off pfets (steps 5 to 8), powerdown at ff_hot (step 10) | open |
-| R11 | CI time | measured core-minutes per CI step in docs/ci-budget.md, CI case list from the model (steps 2 and 10) | in part |
-| R12 | work order too packed, unit set before the budget | unit w and l kept as parameters of cells/cap_array.toml (tests/test_params.py), set from the budget in step 3 | in part |
-| minor | bound reached exactly at x = 0 and x = s | model tests with a tolerance of a few units in the last place (step 2) | open |
-
-A note on R9. The beta rows pass with room to spare (5/3 within 1 %), but decoding with β = 5/3 reaches the decode limit at β = 1.66312 and 1.67020, an error of ±0.21 % (`studies/review2/case1_ck_stray.py`). The mean ± 3σ of beta_mismatch in `make signoff` already sits about that far from 5/3, so the budget of step 2 must either hold β tighter than the array does now or rely on the estimator.
-
-## Second review
-
-Six further cases were raised from a reading of the plan, with nothing simulated. Almost none of the parts they concern is built, so each case was tried on the reference map, x(n+1) = s(1 + (β - 1) b(n)) - β x(n) with s = 3, β = 5/3, L = 13 and the domain [0, s], perturbed in the way the case describes, or written out as plain arithmetic. Every figure below comes from
+Six cases were raised from a reading of the first, single-ended plan, with nothing simulated. Almost none of the parts they concern is built, so each case was tried on the reference map, x(n+1) = s(1 + (β - 1) b(n)) - β x(n) with s = 3, β = 5/3, L = 13 and the domain [0, s], perturbed in the way the case describes, or written out as plain arithmetic. Every figure below comes from
 
     .venv/bin/python studies/review2/run_all.py
 
-which takes about 30 s, and each case script also runs on its own. The same map reproduces the nine bit sequences of Table 1 (section 5) of "Circuit Implementation of an A/D Converter Based on the Negative β-Map with a Discrete-Time Integrator", and unperturbed it gives a worst error of 0.167 of the decode_error limit at every θ. Errors are given as fractions of that limit and voltages at 0.3 V per domain unit. We sweep 300001 inputs over the domain and take the worst.
+which took 11 s on the development machine, and each case script also runs on its own. The same map reproduces the nine bit sequences of Table 1 (section 5) of "Circuit Implementation of an A/D Converter Based on the Negative β-Map with a Discrete-Time Integrator", and unperturbed it gives a worst error of 0.167 of the decode_error limit at every θ. Errors are given as fractions of that limit and voltages at 0.3 V per domain unit. We sweep 300001 inputs over the domain and take the worst.
+
+Step numbers are those of the order of work in [design_review.rst](design_review.rst), whose table gives each case's severity and covering step. The second revision of the architecture took the rules below into the design itself: the fully differential integrator answers case 1, offset storage in the OTA case 2, VCM sampling in the sampling clock with one feedback factor for every transfer case 3, and START captured on a rising CLK edge case 4. The figures are those of the single-ended map at 0.3 V per unit and were not rerun for the differential integrator, whose domain unit the error budget will set.
 
 | case | verdict | part (step) | main figure |
 |---|---|---|---|
-| 1. stray on Ck's switched plate | holds | switches and integrator (7, 9) | 0.80 fF uses the whole limit |
-| 2. OTA offset | holds | error budget (2), OTA (5) | threshold moves 2.875 Vos, 1.02 mV uses the θ-end margin |
-| 3. first φA after sampling | holds | clocks and switches (7, 8) | one unit on x(1), 86 times the limit |
-| 4. START and BIT edges | holds | clocks (8), benches (10) | a one-clock slip gives 85 to 108 times the limit |
-| 5. power-down states | holds | clocks and power-down (8), powerdown bench (10) | 17.5 µm of off minimum-length pfet fills the row |
-| 6. wake_time on a stuck BIT | holds | wake bench (10) | thirteen zeros decode 0.042 of the limit from 9/8 |
+| 1. stray on Ck's switched plate | holds | differential array (4), integrator (8), map_fit (11) | 0.80 fF uses the whole limit |
+| 2. OTA offset | holds | error budget (2), OTA (6) | threshold moves 2.875 Vos, 1.02 mV uses the θ-end margin |
+| 3. first φA after sampling | holds | switches (8), clocks (9) | one unit on x(1), 86 times the limit |
+| 4. START and BIT edges | holds | clocks (9), benches (11) | a one-clock slip gives 85 to 108 times the limit |
+| 5. power-down states | holds | clocks and power-down (9), powerdown bench (11) | 17.5 µm of off minimum-length pfet fills the row |
+| 6. wake_time on a stuck BIT | holds | wake bench (11) | thirteen zeros decode 0.042 of the limit from 9/8 |
 
-### 1. Stray capacitance on Ck's switched plate
+## 1. Stray capacitance on Ck's switched plate
 
 A single-ended integrator has no inverted copy of the output, so to subtract Ck x(n) one plate of Ck must take the output on late φB and join the summing node on φA. Any capacitance from that node to a fixed potential is charged and emptied in the same way as Ck, so it adds to β at 1/Ci per farad. cap_weights measures the plate-to-plate capacitance of the array alone and cannot see it.
 
@@ -50,31 +30,31 @@ The case holds. Rule for the switches and the integrator:
 - Plates are assigned so that couplings between groups join nets that move together in both phases.
 - The β that the integrator realises is measured on the extracted integrator with its switches, not taken from cap_weights.
 
-### 2. OTA offset
+## 2. OTA offset
 
 An offset Vos at the OTA input moves the virtual ground. Cf0, Cf1 and Ck each move a plate from its parked level onto the virtual ground once a cycle, so x(n+1) gains (6 + 9 + 8)/3 Vos = 23/3 Vos. A constant term in the map shifts its domain by the term over 1 + β (which is Ck/Ci), so against the domain the threshold moves by 23/8 = 2.875 Vos. The θ ends allow 2.93 mV of outward threshold (the decode limit less the bound sγ^L/2), which is 1.02 mV of Vos.
 
 The run (case2_ota_offset.py) confirms the case. With only the threshold moved, 1 mV gives 0.98 of the limit at the end it pushes outward. How the sample reaches Ci adds a term of its own. With Cs parked like Cf0 and Ci reset to zero charge, x(1) gains 2 Vos and the limit is reached at 1.13 mV, and with a sample free of offset it is reached at 0.64 mV. The comparator's offset takes from the same 2.93 mV one for one.
 
-The case holds. The plan lists OTA offset among the budget's shares, but no row measures it and decode_error runs without mismatch in CI. Rule for the budget and the OTA:
+The case holds. The first plan listed OTA offset among the budget's shares, but no row measures it and decode_error runs without mismatch in CI. Rule for the budget and the OTA:
 
 - The OTA gets a project row ota_offset (30 samples, 3σ) with its limit from the error budget.
 - The budget counts OTA offset at 23/8, the sampling path's term once Cs's switching is fixed, and comparator offset at 1 against the 2.93 mV. This leaves the OTA well under 1 mV, and if a plain input pair cannot hold that, the integrator auto-zeroes the OTA.
 - The summing-node plates of Cf0, Cf1 and Ck are parked in φB on the node that drives the OTA's non-inverting input, because any DC difference from the virtual ground acts as offset.
 
-### 3. The first φA after sampling
+## 3. The first φA after sampling
 
 While φC is high for the START clock, Ci is reset and Cs samples the input. Ci is free only after φC falls, so Cs reaches it on the first φA of the next clock. There φP = φA·not(φC) is high, and Cf0 and Cf1 deliver their reference charge, 0.3 (2b - 1) V with the bit left in the latch, onto the sample.
 
 The run (case3_first_phase.py) lists the phases and puts one unit on x(1). The worst error is 86 times the limit (a third of the domain), and a third of the inputs start outside [0, 3]. The case gives only the reference part. Ck also delivers -β times what it sampled in the START clock, which vanishes only if the reset output sits at the domain centre, and every 10 mV away from the centre adds 16.7 mV (4.7 times the limit).
 
-The case holds. convert would catch it at once in step 10, but the clocks and switches are drawn before that. Rule for the clocks and switches:
+The case holds. convert would catch it at once in step 11, but the clocks and switches are drawn before that. Rule for the clocks and switches:
 
 - On the φA that moves Cs onto Ci, Cf0, Cf1 and Ck stay off the summing node, and Ck holds no charge from the START clock.
 - φP is low from the rising edge of φC to the end of that transfer φA, for example φP = φA·not(φC)·not(φT) with φT the first φA after φC.
 - The switches bench shows x(1) equal to the input within the budget's share at each corner.
 
-### 4. START and BIT against CLK
+## 4. START and BIT against CLK
 
 START is to be high for one clock, with no CLK edge that captures it, and BIT is specified from the falling edge of φB, which is internal. A user sees only CLK, START and BIT. If START is taken a clock early or late, or the bits are framed from the wrong edge, the decoder reads a stream one clock off.
 
@@ -86,7 +66,7 @@ The case holds. Rule for the clocks and the benches:
 - The datasheet gives START's setup and hold against that edge and, for bit n, the CLK edge after which BIT is valid and how long it holds. The clocks bench measures these at ss_cold and ff_hot.
 - convert and wake drive START and read BIT against CLK edges only, never against φB.
 
-### 5. Power-down states
+## 5. Power-down states
 
 The powerdown_current row asks for the current with PD asserted and the clock stopped, and the planned bench takes one state (CLK low). Wherever PD does not force the logic, which pfets are off depends on CLK, START and SEL[1:0], which give 16 states, and on the SR latch if PD leaves it free. A minimum-length pfet_01v8 leaks 32 to 57 nA/µm at ff_hot, so 17.5 to 31 µm of it that is off only with CLK high fills the whole row and is never seen by a bench with CLK low (case5_powerdown_states.py).
 
@@ -94,9 +74,9 @@ The case holds, with one correction. BIT is an output, so a bench cannot set its
 
 - PD forces every internal node to a fixed state whatever CLK, START and SEL do, the SR latch included (BIT low).
 - Every pfet that is off in any power-down state is drawn at L ≥ 0.25 µm or as hvt.
-- The powerdown bench takes the operating point in all 16 states of CLK, START and SEL[1:0], reports the worst, and its cost goes into docs/ci-budget.md.
+- The powerdown bench takes the operating point in all 16 states of CLK, START and SEL[1:0], reports the worst, and its cost goes into doc/ci-budget.md.
 
-### 6. wake_time on a stuck BIT
+## 6. wake_time on a stuck BIT
 
 wake_time is the time to the first bit of the first conversion that decodes within the limit, and a converter that is not working yet often holds BIT constant. The claim checks out (case6_wake_fixed_point.py). The fixed point of the b = 0 branch is s/(1 + β) = 9/8 = 1.125, below every θ in [1.2, 1.8], so the true stream of that input is thirteen zeros. Thirteen zeros decode to 1.12451, 0.042 of the limit away, so any input from 1.1128 to 1.1362 passes with BIT stuck low. The b = 1 branch, which the case leaves out, does the same. Its fixed point 15/8 = 1.875 lies above every θ, and inputs from 1.8638 to 1.8872 pass with BIT stuck high.
 

@@ -84,6 +84,6 @@ The bench also prints each plate's stray, which is all the capacitance on that n
 | cf1 | 119.0 | 105.6 |
 | cs | 54.6 | 48.7 |
 
-These numbers matter for the integrator. A stray on a plate that is switched between the OTA output and the summing node moves charge as if Ck were larger, so Ck's plates must not be wired that way (case 1 of the second review in docs/review.md). Strays on the summing node lower the feedback factor, which the error budget must include.
+These numbers matter for the integrator. A stray on a plate that is switched between the OTA output and the summing node moves charge as if Ck were larger, so Ck's plates must not be wired that way (case 1 of [the second review](second_review_cases.md)). Strays on the summing node lower the feedback factor, which the error budget must include.
 
 The planted fault ck_extra_unit (tests/faults/ck_extra_unit.patch) turns an inner dummy into a ninth Ck unit. signoff catches it with the beta row at 2.0005 (ff_hot).
