@@ -2,7 +2,7 @@
 
 sugarcells is a Python library of SKY130 layout primitives, and the switched-capacitor A/D converter that we build from it. The converter follows "Circuit Implementation of an A/D Converter Based on the Negative β-Map with a Discrete-Time Integrator" (section 3.2, the damped integrator of eq. (15)) with β = 5/3, s = 3 and L = 13 bit clocks per conversion at 10 MHz. It is meant for sensor nodes that wake, convert within microseconds and sleep again, so the specification (signoff/negbeta_adc.limits.toml) asks for a short wake time and under 1 µA in power-down as well as the decode accuracy.
 
-So far the capacitor array is built: 29 cap_mim_m3_1 units (Ci 3, Ck 8, Cf0 6, Cf1 9, Cs 3) in an exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS and its extracted weights meet the beta rows at every corner and over 30 mismatch samples. Its design is described in [doc/cap_array.md](doc/cap_array.md). The other blocks are listed in signoff/pending until they exist.
+So far the capacitor array is built: 29 cap_mim_m3_1 units (Ci 3, Ck 8, Cf0 6, Cf1 9, Cs 3) in an exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS and its extracted weights meet the beta rows at every corner and over 30 mismatch samples. Its design is described in [doc/cap_array.md](doc/cap_array.md). The other blocks are listed in signoff/pending until they exist. Each finding of the design review, with its severity and the test or step of work that covers it, is in [doc/design_review.rst](doc/design_review.rst).
 
 ![cap_array](doc/cap_array.png)
 
@@ -50,11 +50,11 @@ The schematic netlists come from Hdl21. If Hdl21 stops installing, the fallback 
 
 | bench | cell | what it measures | run time |
 |---|---|---|---|
-| cap_weights | cap_array | capacitance between each group's two plate nets from AC currents at 1 MHz, giving beta = Ck/Ci - 1 and the ratios of Cf0, Cf1 and Cs to Ci | about 1 s per corner or sample |
+| cap_weights | cap_array | capacitance between each group's two plate nets from AC currents at 1 MHz, giving beta = Ck/Ci - 1 and the ratios of Cf0, Cf1 and Cs to Ci | under 1 s of one core per corner or sample |
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone, on the extracted array (see doc/cap_array.md for the whole table).
+The figures below come from `bash .ci/run` on a clean clone of e1a741b, on the extracted array, as signoff wrote them to build/signoff/negbeta_adc/spec/values.csv (see doc/cap_array.md for the whole table).
 
 | row | limit | measured |
 |---|---|---|

@@ -59,7 +59,7 @@ Magic's full rules check capm.11 with capm.2b as 1.34 µm from capm to any met3 
 
 ## Results
 
-From `bash .ci/run` on a clean clone (the `make test` inside it runs `signoff run signoff/negbeta_adc.toml` on the extracted array). The bench benches/cap_weights.sp drives each group's top plate in turn and reads the current into its bottom plate, so couplings between groups do not enter.
+From `bash .ci/run` on a clean clone of e1a741b (the `make test` inside it runs `signoff run signoff/negbeta_adc.toml` on the extracted array). The bench benches/cap_weights.sp drives each group's top plate in turn and reads the current into its bottom plate, so couplings between groups do not enter.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -1,26 +1,27 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine, and the plan keeps the whole of .ci/run inside 120 core-minutes. We count core-minutes as user plus system CPU time, so the figure does not depend on how many cores the machine has or what else it runs. Each issue that adds a bench measures its cost and updates this table.
+CI must end within 60 minutes on a 2-core machine. We budget wall time on two cores along the critical path and aim at 50 minutes, which leaves 10 minutes of margin. A step that runs on one core (the installs, the build, a single DRC or LVS of the top cell) counts at its full length. A step that signoff spreads over both cores counts at half its core-minutes. Each issue that adds a bench measures its cost on a clean clone and fills in its line below.
 
-## Measured
+When a bench is over its line, it runs fewer conversions per run. It never runs fewer corners or thresholds, and every limit in our own code stays a count, never a time.
 
-Each step was run on its own on a clean clone with an empty HOME, under `/usr/bin/time`, on the 8-core development machine. The signoff groups were run one at a time with `signoff run signoff/negbeta_adc.toml --only GROUP`, so their sum is a little above the cost of one whole run.
+## Lines and today's figures
 
-| step | command | wall (s) | core-minutes | plan's line | plan's budget |
-|---|---|---|---|---|---|
-| apt packages | `apt-get install make patch` in .ci/run | 5.6 | 0.09 | | |
-| virtual environments | `make venv` | 70.4 | 1.15 | | |
-| unit tests | `make unit` (88 tests) | 10.1 | 0.24 | unit tests, own checks and build | 6 |
-| build | `make build` | 2.9 | 0.06 | unit tests, own checks and build | |
-| own checks on figures | `make check-figures` | 0.2 | 0.00 | unit tests, own checks and build | |
-| DRC of cap_array | `--only drc` | 10.5 | 0.22 | DRC, LVS and extraction | 20 |
-| LVS and extraction of cap_array | `--only lvs,pex` | 2.7 | 0.06 | DRC, LVS and extraction | |
-| cap_weights, 3 corners and 30 samples | `--only spec` | 4.6 | 0.29 | ota_dc ... cap_weights ... | 10 |
-| fault ck_extra_unit | `--only faults` | 14.7 | 0.50 | faults | 19 |
-| total | | | 2.6 | | 120 |
+| step | line (min) | measured today (s) | what runs today |
+|---|---|---|---|
+| apt packages and both virtual environments, no pip cache | 3 | 41 | make and patch (3 s), `make venv` (38 s) |
+| unit tests, own checks and build | 3 | 8 | `make unit` (5.8 s, 101 tests), `make build` (1.7 s), `make check-figures` (0.2 s) |
+| DRC, LVS and extraction of every cell, both configurations | 10 | 8 | cap_array only: `--only drc` (6.6 s), `--only lvs,pex` (1.8 s). signoff/primitives.toml is not written yet |
+| gallery rows of signoff/primitives.toml | 3 | 0 | no gallery yet |
+| ota_dc, ota_settling, ota_offset, cap_weights and comparator, 3 corners and 30 samples | 5 | 7 | cap_weights only, `--only spec` (6.6 s) |
+| convert, 3 corners by 3 thresholds | 12 | 0 | not built |
+| map_fit, wake and powerdown | 8 | 0 | not built |
+| faults | 6 | 15 s alone, 6 s inside the whole run | ck_extra_unit |
+| total | 50 | 61 | whole `bash .ci/run` |
 
-A whole `bash .ci/run` on a clean clone, with a copy of shared/ beside it and an empty HOME, took 116 s of wall time and 2.3 core-minutes (136 s of CPU). On a 2-core machine the wall time should stay under 3 minutes, because only the virtual environments and DRC take long and neither runs in parallel.
+The whole run is the figure that counts. `bash .ci/run` on a clean clone of e1a741b, with a copy of shared/ beside it, an empty HOME, `PIP_NO_CACHE_DIR=1` and `taskset -c 0,1` (two cores of the 8-core development machine), took 61 s of wall time and 65 s of CPU time. Of that, `make test` took 20 s, and its `signoff run` 14 s, less than the 35 s that its groups took when each was run alone with `--only`. The first line of the table comes from the timings that .ci/run printed, and each other line was measured on its own in the same clone under `taskset -c 0,1` after that run. The install figure depends on how fast the package registry answers, and an earlier run with an empty HOME took 70 s for `make venv`.
 
-## What is left
+.ci/run prints the wall time of the installs, the virtual environments and `make test` at the end of every run, so each CI log gives these three figures again. Two cores of a larger machine are not quite a 2-core machine, because the other cores keep the memory and disk less busy, so we keep the 10 minutes of margin rather than spend them.
 
-The cap_weights bench costs about 0.5 s of CPU per run, so its 33 runs are negligible against the plan's lines. The budget will be set by the convert bench (45 core-minutes for 3 corners by 3 thresholds) and the wake and powerdown benches, which come with the converter. The fault runs repeat the build and the checked row in a copy of the project, so each new fault costs about as much as the row it fails.
+## What the lines allow
+
+The planning figure for the converter's transistor-level benches is 48 s of one core per 1.4 µs conversion, at a 1 ns step. The convert line of 12 minutes on two cores is 24 core-minutes, or 30 conversions, so each of the 9 runs (3 corners by 3 thresholds) gets three conversions, and the CI case list holds the three inputs per θ that the model shows closest to the limit. One wake run of four hard inputs costs about 230 s, so wake at 3 corners by 3 thresholds (34 core-minutes) does not fit in the 8 minutes that it shares with map_fit and powerdown. It will run fewer inputs per run, and the whole list runs with `make cases` outside CI.
