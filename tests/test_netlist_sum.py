@@ -88,6 +88,14 @@ def test_small_netlist_sum():
     assert figures == pytest.approx(SMALL_FIGURES)
 
 
+# a comment or a blank line may stand inside a statement
+@pytest.mark.parametrize("between", ["* wiring follows\n", "\n"])
+def test_line_between_continuations(tmp_path, between):
+    netlist = variant(tmp_path, SMALL_NETLIST, {"X2 CK_TOP CK_BOT sky130_fd_pr__cap_mim_m3_1\n+ l=6 w=6\n":
+                                                f"X2 CK_TOP CK_BOT sky130_fd_pr__cap_mim_m3_1\n{between}+ l=6 w=6\n"})
+    assert netlist_sum.netlist_figures(netlist, {"ci": 1, "ck": 2}) == pytest.approx(SMALL_FIGURES)
+
+
 def test_five_group_netlist_sum():
     counts = {"ci": 1, "ck": 2, "cf0": 2, "cf1": 3, "cs": 1}
     figures = netlist_sum.netlist_figures(FIVE_NETLIST, counts)

@@ -85,6 +85,10 @@ def statements(path, text):
     number, fields = None, None
     for index, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
+
+        # ngspice drops comments and blank lines before joining continuations
+        if not stripped or stripped.startswith("*"):
+            continue
         if stripped.startswith("+"):
             if fields is None:
                 raise NetlistError(f"{path}:{index}: continuation line with nothing to continue")
@@ -92,9 +96,7 @@ def statements(path, text):
             continue
         if fields is not None:
             yield number, fields
-            number, fields = None, None
-        if stripped and not stripped.startswith("*"):
-            number, fields = index, stripped.split()
+        number, fields = index, stripped.split()
     if fields is not None:
         yield number, fields
 
