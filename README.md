@@ -29,7 +29,7 @@ doc/                   design notes, design review status, CI budget
 
 ## Build and test
 
-The project needs the machine's `signoff` command, which judges DRC, LVS, extraction and every row of the specification. It also calls ngspice, Magic, Netgen and KLayout, and a PDK under `$PDK_ROOT` (sky130A). Everything else installs itself on first use: make and patch from Debian's packages, and two virtual environments, `.venv` (klayout, numpy, pytest) on `python3` and `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). hdl21 7.0.0 installs on Python 3.11 or 3.12 only, so the Hdl21 environment is made with python3.11 where it exists (or the interpreter named in `HDL21_PYTHON`), and the build stops with the version it found when there is none.
+The project needs the machine's `signoff` command, which judges DRC, LVS, extraction and every row of the specification. It also calls ngspice, Magic, Netgen and KLayout, and a PDK under `$PDK_ROOT` (sky130A). make and patch come from Debian's packages, which the commands below install, and two virtual environments install themselves on first use, `.venv` (klayout, numpy, pytest) on `python3` and `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). hdl21 7.0.0 installs on Python 3.11 or 3.12 only, so the Hdl21 environment is made with python3.11 where it exists (or the interpreter named in `HDL21_PYTHON`), and the build stops with the version it found when there is none.
 
 On a fresh machine these two commands do all the set-up:
 
