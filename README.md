@@ -50,7 +50,7 @@ The schematic netlists come from Hdl21. If Hdl21 stops installing, the fallback 
 
 | bench | cell | what it measures | run time |
 |---|---|---|---|
-| cap_weights | cap_array | capacitance between each group's two plate nets from AC currents at 1 MHz, giving beta = Ck/Ci - 1 and the ratios of Cf0, Cf1 and Cs to Ci | under 1 s of one core per corner or sample |
+| cap_weights | cap_array | capacitance between each group's two plate nets from AC currents at 1 MHz, giving beta = Ck/Ci - 1 and the ratios of Cf0, Cf1 and Cs to Ci | under 1 s of one core per corner or sample (33 runs in 6.6 s on two cores, `--only spec` at e1a741b) |
 
 ## Results
 

@@ -18,7 +18,7 @@ When a bench is over its line, it runs fewer conversions per run. It never runs 
 | faults | 6 | 15 s alone, 6 s inside the whole run | ck_extra_unit |
 | total | 50 | 61 | whole `bash .ci/run` |
 
-The whole run is the figure that counts. `bash .ci/run` on a clean clone of e1a741b, with a copy of shared/ beside it, an empty HOME, `PIP_NO_CACHE_DIR=1` and `taskset -c 0,1` (two cores of the 8-core development machine), took 61 s of wall time and 65 s of CPU time. Of that, `make test` took 20 s, and its `signoff run` 14 s, less than the 35 s that its groups took when each was run alone with `--only`. The first line of the table comes from the timings that .ci/run printed, and each other line was measured on its own in the same clone under `taskset -c 0,1` after that run. The install figure depends on how fast the package registry answers, and an earlier run with an empty HOME took 70 s for `make venv`.
+The whole run is the figure that counts. `bash .ci/run` on a clean clone of e1a741b, with a copy of shared/ beside it, an empty HOME, `PIP_NO_CACHE_DIR=1` and `taskset -c 0,1` (two cores of the 8-core development machine), took 61 s of wall time and 65 s of CPU time. Of that, `make test` took 20 s, and its `signoff run` 14 s, less than the 35 s that its groups took when each was run alone with `--only`. The first line of the table comes from the timings that .ci/run printed, and each other line was measured on its own in the same clone under `taskset -c 0,1` after that run. The install figure depends on how fast the package registry answers, and the measurement that this file held before, on a clean clone of 483e2db with an empty HOME, gave 70 s for `make venv`.
 
 .ci/run prints the wall time of the installs, the virtual environments and `make test` at the end of every run, so each CI log gives these three figures again. Two cores of a larger machine are not quite a 2-core machine, because the other cores keep the memory and disk less busy, so we keep the 10 minutes of margin rather than spend them.
 
