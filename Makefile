@@ -3,6 +3,7 @@
 #   make test   unit tests, then the same, then the checks on signoff's figures, then the gallery
 #   make gallery  build the gallery of primitives (MIM arrays, MOS devices, pairs, mirrors) and run its own sign-off
 #   make studies  the model studies, device figures and error budget, with their plots
+#   make gain-curve  the error budget's share of the OTA's gain curve, after make
 
 PYTHON ?= python3
 VENV := .venv
@@ -111,9 +112,15 @@ studies: $(VENV)/done
 	$(PY) studies/model/plots.py
 	$(PY) studies/devices/run.py
 	$(PY) studies/budget/errors.py
+	$(PY) studies/budget/sample_step.py
 	$(PY) studies/budget/columns.py
 	$(PY) studies/budget/cases.py
 	$(PY) studies/budget/plots.py
+
+# the share of the OTA's gain curve, from the ota_dc logs of the last signoff run
+.PHONY: gain-curve
+gain-curve: $(VENV)/done
+	$(PY) studies/budget/gain_curve.py build/signoff/negbeta_adc/spec
 
 clean:
 	rm -rf build spec

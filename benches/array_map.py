@@ -1,17 +1,21 @@
 """array_map: the extracted cap_array in a differential integrator of ideal switches and amplifier.
 
 The array is wired as the voltage-mapping table of the integrator says and clocked through
-a sampling clock and 13 bit clocks at theta = 1.5 for a few inputs, both domain ends among
-them. From Vod at the end of every phiA we fit x(n+1) = r1 + r0 b(n) - B x(n) by least
-squares, take the mean error of x(0) as the sample's offset, and count the bits that
-differ from the reference model, run on the fitted map from each measured x(0) and on
-the ideal map from each input. A second run adds 10 fF from every plate net to VSS,
-which a stray-insensitive integrator must not feel. In the sampling clock Ci's output plate is held at VCM and its summing plate at
-VSUM, the charge it holds at x = 0. Shorting its plates instead would step the summing
-nodes' common mode by Ci (VCM - VSUM) / (all they hold) on the first transfer, and the
-small differences between the halves of the extracted array turned that into 0.003 of a
-domain unit of offset. The ideal switches and the amplifier (gain 1e6) exist in this
-bench only.
+a sampling clock and 13 bit clocks at theta = 1.5 for a few inputs, both domain ends and the
+middle among them. The state is u = Vod / Vr, centred on the middle of the domain. From u at
+the end of every phiA we fit u(n+1) = high b(n) + low (1 - b(n)) - B u(n) by least squares,
+take the mean error of u(0) against x - 3/2 as the sample's offset, and count the bits that
+differ from the reference model, run on the fitted map from each measured x(0) and on the
+ideal map from each input. x = 3/2 lies on the threshold, so its first bit is a tie that the
+array's own error decides, and its count against the ideal map is printed but not summed. A
+second run adds 10 fF from every plate net to VSS, which a stray-insensitive integrator must
+not feel.
+
+In the sampling clock Ci's output plate is held at VCM and its summing plate at VSUM, the
+charge it holds at u = 0. Shorting its plates instead would step the summing nodes' common
+mode by Ci (VCM - VSUM) / (all they hold) on the first transfer, and the small differences
+between the halves of the extracted array turned that into 0.003 of a domain unit of
+offset. The ideal switches and the amplifier (gain 1e6) exist in this bench only.
 
 signoff runs it with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Outside signoff:
     .venv/bin/python benches/array_map.py --header H --netlist N --dir D
@@ -26,13 +30,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sugarcells.integrator import GROUPS, HALVES, comparator, controls, half_switches, levels, runs  # noqa: E402
-from sugarcells.model import Converter, Mapping, encode  # noqa: E402
+from sugarcells.model import MIDDLE, Converter, Mapping, encode  # noqa: E402
 from sugarcells.spice import SpiceError, run, signoff_options, signoff_paths, subckt  # noqa: E402
 
 CELL = "cap_array"
 THETA = 1.5
 LENGTH = 13
-INPUTS = (0.0, 0.4, 1.8, 3.0)
+INPUTS = (0.0, 0.4, 1.5, 1.8, 3.0)
 STRAY_FF = 10.0
 GAIN = 1e6
 
@@ -56,7 +60,7 @@ def check_ports(names):
         raise BenchError(f"{CELL} lacks the ports {', '.join(missing + ([] if 'VSS' in names else ['VSS']))}")
 
 
-def deck(header, netlist, names, stray_ff, outputs, m=MAPPING):
+def deck(header, netlist, names, stray_ff, outputs, m=MAPPING, inputs=INPUTS):
     """The ngspice deck of one run over every input."""
     nodes = ["0" if name == "VSS" else name.lower() for name in names]
     lines = [
@@ -105,18 +109,18 @@ def deck(header, netlist, names, stray_ff, outputs, m=MAPPING):
                 lines.append(f"cstray_{name.lower()} {name.lower()} 0 {stray_ff:g}f")
 
     stop = (LENGTH + 1) * PERIOD
-    lines += runs(m, INPUTS, outputs, f"tran 0.2n {stop * 1e9:g}n 0 0.5n")
+    lines += runs(m, inputs, outputs, f"tran 0.2n {stop * 1e9:g}n 0 0.5n")
     return "\n".join(lines) + "\n"
 
 
 def sample(path, mapping=MAPPING):
-    """Vod at the end of every phiA and the bit decided after it, for one input."""
+    """u = Vod / Vr at the end of every phiA and the bit decided after it, for one input."""
     try:
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: no waveform ({error})") from None
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise BenchError(f"{path}: expected time, v(out_p), v(out_n) and v(bit)")
+    if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected time, v(out_p), v(out_n) and v(bit), all finite")
     time, out_p, out_n, bit = data.T
     states, bits = [], []
     for clock in range(1, LENGTH + 1):
@@ -133,34 +137,42 @@ def sample(path, mapping=MAPPING):
 
 
 def fit(runs):
-    """Least-squares B, r1 and r0 of x(n+1) = r1 + r0 b(n) - B x(n) over every input, and the rms residual."""
+    """Least-squares B, high and low of u(n+1) = high b(n) + low (1 - b(n)) - B u(n) over every input, and the rms residual."""
     rows, targets = [], []
     for states, bits in runs:
         for n in range(len(states) - 1):
-            rows.append((1.0, bits[n], -states[n]))
+            rows.append((bits[n], 1 - bits[n], -states[n]))
             targets.append(states[n + 1])
-    matrix, targets = np.array(rows), np.array(targets)
+    matrix, targets = np.array(rows, dtype=float), np.array(targets)
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise BenchError("the runs do not hold both bits and enough states to fit B and both terms")
     solution, *_ = np.linalg.lstsq(matrix, targets, rcond=None)
     residual = float(np.sqrt(np.mean((matrix @ solution - targets) ** 2)))
-    terms = {"r1": float(solution[0]), "r0": float(solution[1]), "beta": float(solution[2])}
+    terms = {"high": float(solution[0]), "low": float(solution[1]), "beta": float(solution[2])}
     return terms, residual
 
 
+def fitted_model(terms):
+    """The reference model's converter whose matched halves give the fitted map."""
+    high, low = terms["high"], terms["low"]
+    ratios = {"ck": terms["beta"] + 1, "cf0": high - low, "cf1": high - 2 * low}
+    return Converter(ratios={half: dict(ratios) for half in ("P", "N")})
+
+
 def bit_errors(runs, terms):
-    """Bits that differ from the reference model run on the fitted map from each measured x(0)."""
-    ratios = {half: {"ck": terms["beta"] + 1, "cf0": terms["r0"], "cf1": terms["r1"]} for half in "PN"}
-    model = Converter(ratios=ratios)
+    """Bits that differ from the reference model run on the fitted map from each measured x(0) = u(0) + 3/2."""
+    model = fitted_model(terms)
     errors = 0
     for states, bits in runs:
-        expected, _ = model.trajectory(0.0, THETA, LENGTH, start=states[0])
+        expected, _ = model.trajectory(0.0, THETA, LENGTH, start=states[0] + MIDDLE)
         errors += int(np.sum(expected != bits))
     return errors
 
 
-def simulate(folder, header, netlist, names, stray_ff, mapping):
-    tag = "stray" if stray_ff else "plain"
-    outputs = [folder / f"{tag}_{index}.txt" for index in range(len(INPUTS))]
-    run(folder, tag, deck(header, netlist, names, stray_ff, outputs, mapping), [output.name for output in outputs])
+def simulate(folder, header, netlist, names, stray_ff, mapping, inputs=INPUTS, tag=None):
+    tag = tag or ("stray" if stray_ff else "plain")
+    outputs = [folder / f"{tag}_{index}.txt" for index in range(len(inputs))]
+    run(folder, tag, deck(header, netlist, names, stray_ff, outputs, mapping, inputs), [output.name for output in outputs])
     return [sample(output, mapping) for output in outputs]
 
 
@@ -178,27 +190,31 @@ def main(argv=None):
 
         plain = simulate(folder, header, netlist, names, 0.0, mapping)
         stray = simulate(folder, header, netlist, names, STRAY_FF, mapping)
+        terms, residual = fit(plain)
+        stray_terms, _ = fit(stray)
+        errors, stray_errors = bit_errors(plain, terms), bit_errors(stray, stray_terms)
     except (BenchError, SpiceError) as error:
         print(f"array_map: {error}", file=sys.stderr)
         return 1
 
-    terms, residual = fit(plain)
-    stray_terms, stray_residual = fit(stray)
-    ideal = sum(int(np.sum(encode(x, THETA, length=LENGTH) != bits)) for x, (_, bits) in zip(INPUTS, plain))
-    for x, (states, bits) in zip(INPUTS, plain):
-        print(f"input {x:g}: x(0) is {states[0]:.6f}, bits {''.join(map(str, bits))}")
-    offset = float(np.mean([states[0] - x for x, (states, _) in zip(INPUTS, plain)]))
-    print(f"sample_offset = {offset:.3e}")
+    # an input on the threshold is a tie for its first bit, which the array's own error decides
+    ideal = [int(np.sum(encode(x, THETA, length=LENGTH) != bits)) for x, (_, bits) in zip(INPUTS, plain)]
+    sample_errors = [states[0] - (x - MIDDLE) for x, (states, _) in zip(INPUTS, plain)]
+    for x, (states, bits), error, count in zip(INPUTS, plain, sample_errors, ideal):
+        tie = ", on the threshold" if x == THETA else ""
+        print(f"input {x:g}: x(0) is {states[0] + MIDDLE:.6f}, error {error:+.3e}, bits {''.join(map(str, bits))},"
+              f" {count} differ from the ideal map{tie}")
+    print(f"sample_offset = {float(np.mean(sample_errors)):.3e}")
     print(f"beta_eff = {terms['beta']:.7f}")
-    print(f"term_cf1 = {terms['r1']:.7f}")
-    print(f"term_cf0 = {terms['r0']:.7f}")
+    print(f"term_high = {terms['high']:.7f}")
+    print(f"term_low = {terms['low']:.7f}")
     print(f"fit_residual = {residual:.3e}")
-    print(f"bit_errors = {bit_errors(plain, terms)}")
-    print(f"ideal_map_bit_errors = {ideal}")
+    print(f"bit_errors = {errors}")
+    print(f"ideal_map_bit_errors = {sum(count for x, count in zip(INPUTS, ideal) if x != THETA)}")
     print(f"stray_beta_eff = {stray_terms['beta']:.7f}")
     print(f"stray_beta_shift = {abs(stray_terms['beta'] - terms['beta']):.3e}")
-    print(f"stray_term_shift = {max(abs(stray_terms[k] - terms[k]) for k in ('r1', 'r0')):.3e}")
-    print(f"stray_bit_errors = {bit_errors(stray, stray_terms)}")
+    print(f"stray_term_shift = {max(abs(stray_terms[k] - terms[k]) for k in ('high', 'low')):.3e}")
+    print(f"stray_bit_errors = {stray_errors}")
     return 0
 
 

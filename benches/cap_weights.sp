@@ -72,13 +72,28 @@ foreach half p n
 end
 
 * both halves summed, as the differential integrator adds them
-let beta = (ck_p_ff + ck_n_ff) / (ci_p_ff + ci_n_ff) - 1
+let ci_sum = ci_p_ff + ci_n_ff
+let cf0_sum = cf0_p_ff + cf0_n_ff
 let cf1_sum = cf1_p_ff + cf1_n_ff
-let edge_gain = 3 * (cs_p_ff + cs_n_ff) / cf1_sum
-let edge_top = (cf0_p_ff + cf0_n_ff + cf1_sum) / cf1_sum - beta
+let beta = (ck_p_ff + ck_n_ff) / ci_sum - 1
 echo "beta = $&beta"
-echo "edge_gain = $&edge_gain"
+
+* edges of the centred map u(n+1) = term_high b + term_low (1 - b) - beta u
+* edge_top is the two-cycle's top less the image of x = 3 and edge_bottom the image
+* of x = 0 less its bottom, so both are positive while the two-cycle lies outside.
+* Cs of N never moves, so the sample is u(0) = cs_weight (x - 1/2) + term_low.
+let term_low = (cf0_sum - cf1_sum) / ci_sum
+let term_high = (2 * cf0_sum - cf1_sum) / ci_sum
+let cs_weight = 2 * cs_p_ff / ci_sum
+let cycle_square = beta * beta - 1
+let edge_top = (beta * term_high - term_low) / cycle_square - (2.5 * cs_weight + term_low)
+let edge_bottom = (-0.5 * cs_weight + term_low) - (beta * term_low - term_high) / cycle_square
 echo "edge_top = $&edge_top"
+echo "edge_bottom = $&edge_bottom"
+
+* the input's gain against the reference terms
+let edge_gain = 2 * cs_p_ff / (cf1_sum - cf0_sum)
+echo "edge_gain = $&edge_gain"
 
 * largest couplings, from the run of the lower net
 * Nets 2k and 2k + 1 (from 0) are the plates of one group, and k is even in P.

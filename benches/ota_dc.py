@@ -7,9 +7,10 @@ within a plateau although the OTA's own open-loop pole is below 1 MHz. At each p
 POINTS the target sits DELTA below and DELTA above the point for one plateau each, and
 the gain is the change of Vod over the change of F between the ends of the two
 plateaus, both read from the run (F from the servo's own state, so no node of 0.9 V
-has to be read to a microvolt). The points span VCM +- 1.5 Vr on each output. The gain
-is that from the gates; in the integrator Cos and the gates' capacitance divide it by
-a few per cent more.
+has to be read to a microvolt). The points INSIDE span the domain's range, Vod = +-1.5 Vr
+(each output VCM +- 0.75 Vr), and the points BEYOND lie at +-3 Vr. The gain is that from
+the gates; in the integrator Cos and the gates' capacitance divide it by a few per cent
+more.
 
 The switched-capacitor common-mode feedback runs its clocks CM1 and CM2 at 10 MHz until
 SETTLE, and then CM2 stays closed, so that Cc and Cr hold the charge they converged to
@@ -19,10 +20,11 @@ in power-down failed to converge at ss_cold, and one that left CMC where leakage
 failed at tt. IBIAS comes from a current source at VDD (ibias_ua of cells/ota.toml) whose
 current ends as the pin reaches VDD.
 
-It prints gain_db (the least, the specification's figure), gain_db_max (the greatest,
-for the budget's upper bound), each point's gain, gain_spread (1/A at the least gain
-less 1/A at the greatest, the budget's flatness figure), and the operating point of the
-input, cascode and load devices at Vod = 0 for the hand calculation in
+It prints each point's gain and, over the points inside, gain_db (the least, the
+specification's figure), gain_db_max (the greatest, for the budget's upper bound) and
+gain_spread (1/A at the least gain less 1/A at the greatest, the budget's flatness
+figure). gain_db_beyond is the lesser gain of the two points beyond. The operating point
+of the input, cascode and load devices at Vod = 0 is printed for the hand calculation in
 sugarcells.checks.ota_hand.
 
 signoff runs it as `.venv/bin/python benches/ota_dc.py` with SIGNOFF_HEADER,
@@ -48,7 +50,10 @@ PORTS = ["VDD", "VSS", "IBIAS", "PD", "PD_B", "INP", "INN", "GP", "GN", "OUTP", 
          "PHC", "CM1", "CM1_B", "CM2", "CM2_B"]
 VCM = 0.9
 PARAMS = ROOT / "cells/ota.toml"
-POINTS = (-0.6, -0.3, 0.0, 0.3, 0.6)  # Vod, each output spans VCM +- 1.5 Vr
+# Vod at Vr = 0.2 V: the domain's range is +-1.5 Vr
+INSIDE = (-0.3, -0.15, 0.0, 0.15, 0.3)
+BEYOND = (-0.6, 0.6)
+POINTS = tuple(sorted(INSIDE + BEYOND))
 DELTA = 0.01
 SETTLE = 3e-6
 PLATEAU = 4e-6
@@ -228,12 +233,17 @@ def gains(data):
 
 
 def summary(found):
-    """The least and greatest gain of (point, gain) pairs, and 1/least - 1/greatest."""
-    if not found:
-        raise BenchError("no gain was measured")
-    least = min(gain for _, gain in found)
-    greatest = max(gain for _, gain in found)
-    return least, greatest, 1 / least - 1 / greatest
+    """Least and greatest gain of the points INSIDE, 1/least - 1/greatest, and the least gain BEYOND.
+
+    found holds (point, gain) pairs, and every point of INSIDE and BEYOND must be among them.
+    """
+    gains = dict(found)
+    missing = [point for point in INSIDE + BEYOND if point not in gains]
+    if missing:
+        raise BenchError(f"no gain at the points {', '.join(f'{point:g}' for point in missing)} V")
+    inside = [gains[point] for point in INSIDE]
+    least, greatest = min(inside), max(inside)
+    return least, greatest, 1 / least - 1 / greatest, min(gains[point] for point in BEYOND)
 
 
 def operating_point(path, data_time):
@@ -295,6 +305,7 @@ def main(argv=None):
         run(folder, "ota_powerdown", powerdown_deck(header, netlist, arguments.vdd, ibias, pd_output.name), [pd_output.name])
         data = read(output, 4)
         found = gains(data)
+        least, greatest, spread, beyond = summary(found)
         op = operating_point(op_output, data[:, 0])
         active, active_ibias = currents(current_output, arguments.vdd, ibias)
         down, down_ibias = currents(pd_output, arguments.vdd, ibias)
@@ -305,10 +316,10 @@ def main(argv=None):
 
     for point, gain in found:
         print(f"gain at Vod {point:+.2f} V: {20 * math.log10(gain):.2f} dB")
-    least, greatest, spread = summary(found)
     print(f"gain_db = {20 * math.log10(least):.3f}")
     print(f"gain_db_max = {20 * math.log10(greatest):.3f}")
     print(f"gain_spread = {spread:.3e}")
+    print(f"gain_db_beyond = {20 * math.log10(beyond):.3f}")
     print(f"current_ua = {1e6 * (active + active_ibias):.3f}")
     print(f"current_vdd_ua = {1e6 * active:.3f}")
     print(f"current_ibias_ua = {1e6 * active_ibias:.3f}")

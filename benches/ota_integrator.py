@@ -12,19 +12,21 @@ comparator.
 
 The sampling clock phiC lasts PRELUDE: the common-mode feedback converges, the OTA sits
 in unity gain behind its offset-storage capacitors (PHC), Ci's series switch is open,
-Ci's plates are held at VCM and VSUM and both summing nodes at VSUM. Then phiT moves Cs
-onto Ci and bit clocks follow at 10 MHz, each phiA 45 ns long; x is Vod / Vr at the end
-of each phiA. CM2 closes with every phiA (phiT included) and CM1 with every phiB.
+Ci's plates are held at VCM and VSUM and both summing nodes at VSUM. Then phiT moves the
+sample onto Ci and bit clocks follow at 10 MHz, each phiA 45 ns long. The state is
+u = Vod / Vr = x - 3/2 at the end of each phiA. CM2 closes with every phiA (phiT
+included) and CM1 with every phiB.
 
-    settling: AIN = VREFN, so x(0) = 0 and x(1) = 3, the largest step of the map. The same
-      run is made again with every clock SLOW times longer, and the settling error is
-      (x(1) at 10 MHz - x(1) slow) / slow step. phiT moves no charge at this input, so
-      x(0) is the same in both runs. A step from x(0) = 1 (to 1.33) is printed beside it
-      for information; its error also carries the 10 MHz run's error of x(0), which the
-      caps leaving the summing node at the end of phiT take with them.
-    offset: AIN = VREFN, and x(0) is printed. Under signoff's mismatch samples its spread
-      is the converter's offset after the OTA has stored its own; its mean is mostly the
-      extracted array's own x(0) at this input (doc/ota.md).
+    settling: AIN = VREFN, so u(0) = -3/2 and u(1) = +3/2, the largest step of the map.
+      phiT's clock lasts SLOW periods, so that u(0) has settled, and the step to u(1) is
+      made at 10 MHz. The same run is made again with every clock SLOW times longer, and
+      the settling error is (u(1) at 10 MHz - u(1) slow) / slow step. A step from x = 1
+      (u from -1/2 to -1/6) is printed beside it for information.
+    offset: AIN = VREFN + 1.5 Vr, so x = 3/2 and u(0) = 0, where the common gain factor
+      scales nothing, and x0 = u(0) is printed. Under signoff's mismatch samples its spread
+      is the converter's offset after the OTA has stored its own. The same deck with an
+      ideal amplifier in the OTA's place gives the array's own part, x0_array, and x0_ota
+      is the difference.
 
 signoff runs it as `.venv/bin/python benches/ota_integrator.py settling|offset` with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Outside signoff add
@@ -32,6 +34,7 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Outside signof
 """
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -52,6 +55,10 @@ OTA_PORTS = ["VDD", "VSS", "IBIAS", "PD", "PD_B", "INP", "INN", "GP", "GN", "OUT
              "PHC", "CM1", "CM1_B", "CM2", "CM2_B"]
 MAPPING = Mapping(vcm=0.9, vr=0.2, vsum=0.5)
 THETA = 1.5
+# x = 3/2, where u(0) = 0, so that the common gain factor g scales nothing
+OFFSET_INPUT = 1.5
+IDEAL_GAIN = 1e6
+IDEAL_GBW = 1e9
 PARAMS = ROOT / "cells/ota.toml"
 PERIOD = 100e-9
 PRELUDE = 2e-6
@@ -75,12 +82,23 @@ class BenchError(Exception):
     pass
 
 
-def pulses(phase, period, vdd, start):
-    """PWL text of one phase in every clock from start, CLOCKS + 1 clocks, with 0.1 ns edges."""
-    points = ["0 0"]
+def schedule(period, first=None):
+    """(begin, length) of phiT's clock and the CLOCKS bit clocks after PRELUDE; phiT's lasts first if given."""
+    found = []
+    begin = PRELUDE
     for clock in range(CLOCKS + 1):
-        begin = start + clock * period + phase[0] * period
-        end = start + clock * period + phase[1] * period
+        length = first if clock == 0 and first else period
+        found.append((begin, length))
+        begin += length
+    return found
+
+
+def pulses(phase, clocks, vdd):
+    """PWL text of one phase in every clock of the schedule, with 0.1 ns edges."""
+    points = ["0 0"]
+    for start, length in clocks:
+        begin = start + phase[0] * length
+        end = start + phase[1] * length
         points += [f"{begin * 1e9:.3f}n 0", f"{begin * 1e9 + 0.1:.3f}n {vdd}",
                    f"{end * 1e9:.3f}n {vdd}", f"{end * 1e9 + 0.1:.3f}n 0"]
     return " ".join(points)
@@ -101,57 +119,79 @@ def level(vdd, intervals, invert=False):
     return " ".join(f"{time * 1e9:.3f}n {value:g}" for time, value in points)
 
 
-def cmfb(phase, period, start):
+def cmfb(phase, clocks):
     """Intervals of a common-mode feedback phase: every PERIOD in the prelude, then each clock's phase."""
     found = []
     begin = 0.0
-    while begin + PERIOD <= start - PERIOD:
+    while begin + PERIOD <= PRELUDE - PERIOD:
         found.append((begin + phase[0] * PERIOD, begin + phase[1] * PERIOD))
         begin += PERIOD
-    for clock in range(CLOCKS + 1):
-        found.append((start + clock * period + phase[0] * period, start + clock * period + phase[1] * period))
+    for start, length in clocks:
+        found.append((start + phase[0] * length, start + phase[1] * length))
     return found
 
 
-def deck(header, netlist, array, array_ports, vdd, ibias, period, inputs, outputs, m=MAPPING):
-    """One run per input, each writing time, v(out_p), v(out_n) and v(bit)."""
+def deck(header, netlist, array, array_ports, vdd, ibias, clocks, inputs, outputs, m=MAPPING, ideal=False):
+    """One run per input, each writing time, v(out_p), v(out_n) and v(bit).
+
+    With ideal, an amplifier of gain IDEAL_GAIN whose output common mode sits at VCM takes
+    the OTA's place, as in benches/array_map.py, and everything else stays.
+    """
     nodes = ["0" if name == "VSS" else name.lower() for name in array_ports]
     ota = {name: name.lower() for name in OTA_PORTS}
     ota.update(VSS="0", INN="ci_p_top", INP="ci_n_top", OUTP="out_p", OUTN="out_n")
     start = PRELUDE
+    if ideal:
+        # One pole gives it a gain-bandwidth of IDEAL_GBW: without it the loop through the series
+        # switch's transistors is algebraic, and the step shrank below 1e-21 s as the switch closed.
+        # The outputs sit at VCM in phiC, as the OTA's do in unity gain.
+        amplifier = [f"* amplifier of gain {IDEAL_GAIN:g} and {IDEAL_GBW:g} Hz with the output common mode held at VCM",
+                     f"bamp 0 amp i = (1 - v(phic)) * {IDEAL_GAIN:g} * v(ci_p_top, ci_n_top)",
+                     "ramp amp 0 1",
+                     f"camp amp 0 {IDEAL_GAIN / (2 * math.pi * IDEAL_GBW):.6g}",
+                     "bout_p out_p 0 v = v(vcm) - v(amp) / 2",
+                     "bout_n out_n 0 v = v(vcm) + v(amp) / 2"]
+        ota_clocks = []
+        start_point = []
+    else:
+        amplifier = [f"xota {' '.join(ota[name] for name in OTA_PORTS)} {CELL}",
+                     f"bibias vdd ibias i = {ibias:g} * tanh(max(v(vdd, ibias), 0) / 0.05)",
+                     "cibias ibias 0 10f",
+                     "vpd pd 0 0",
+                     f"vpdb pd_b 0 {vdd}"]
+        ota_clocks = [
+            "* the OTA's clocks at VDD: PHC with phiC, CM2 with phiA and CM1 with phiB, both also in the prelude",
+            f"vphc phc 0 pwl({level(vdd, [(0, start - 3e-9)])})",
+            f"vcm2 cm2 0 pwl({level(vdd, cmfb(PHI_A, clocks))})",
+            f"vcm2b cm2_b 0 pwl({level(vdd, cmfb(PHI_A, clocks), invert=True)})",
+            f"vcm1 cm1 0 pwl({level(vdd, cmfb(PHI_B, clocks))})",
+            f"vcm1b cm1_b 0 pwl({level(vdd, cmfb(PHI_B, clocks), invert=True)})",
+        ]
+        start_point = [f".ic v(xota.cmc)={CMC_START} v(gp)={m.vcm} v(gn)={m.vcm}"]
     lines = [
         "* ota_integrator: the OTA in the integrator, the extracted array, ideal switches but Ci's series switch",
         f".include {header}",
         f".include {netlist}",
         f".include {array}",
         f"xarray {' '.join(nodes)} {ARRAY}",
-        f"xota {' '.join(ota[name] for name in OTA_PORTS)} {CELL}",
+        *amplifier,
         f"vvdd vdd 0 {vdd}",
-        f"bibias vdd ibias i = {ibias:g} * tanh(max(v(vdd, ibias), 0) / 0.05)",
-        "cibias ibias 0 10f",
-        "vpd pd 0 0",
-        f"vpdb pd_b 0 {vdd}",
         *levels(m, THETA),
         "",
         "* clocks at 0 and 1 for the ideal switches; phiC until PRELUDE, then phiA, phiB, strobe, late phiB",
         f"vphic phic 0 pwl(0 1 {start * 1e9 - 3:.3f}n 1 {start * 1e9 - 2.9:.3f}n 0)",
-        f"vphia phia 0 pwl({pulses(PHI_A, period, 1, start)})",
-        f"vphib phib 0 pwl({pulses(PHI_B, period, 1, start)})",
-        f"vstrobe strobe 0 pwl({pulses(STROBE, period, 1, start)})",
-        f"vlate late 0 pwl({pulses(LATE, period, 1, start)})",
-        "* the OTA's clocks and Ci's series switch at VDD: PHC with phiC, CM2 with phiA and CM1 with phiB,"
-        "* both of these also in the prelude",
-        f"vphc phc 0 pwl({level(vdd, [(0, start - 3e-9)])})",
+        f"vphia phia 0 pwl({pulses(PHI_A, clocks, 1)})",
+        f"vphib phib 0 pwl({pulses(PHI_B, clocks, 1)})",
+        f"vstrobe strobe 0 pwl({pulses(STROBE, clocks, 1)})",
+        f"vlate late 0 pwl({pulses(LATE, clocks, 1)})",
+        "* Ci's series switch at VDD, open in phiC",
         f"vsw sw 0 pwl({level(vdd, [(0, start - 3e-9)], invert=True)})",
         f"vswb sw_b 0 pwl({level(vdd, [(0, start - 3e-9)])})",
-        f"vcm2 cm2 0 pwl({level(vdd, cmfb(PHI_A, period, start))})",
-        f"vcm2b cm2_b 0 pwl({level(vdd, cmfb(PHI_A, period, start), invert=True)})",
-        f"vcm1 cm1 0 pwl({level(vdd, cmfb(PHI_B, period, start))})",
-        f"vcm1b cm1_b 0 pwl({level(vdd, cmfb(PHI_B, period, start), invert=True)})",
+        *ota_clocks,
         ".model ideal sw vt=0.5 vh=0.1 ron=10 roff=1e13",
-        "* reltol 1e-6 failed to converge in one mismatch sample of 30; 1e-5 is 1e-5 of a unit on x",
+        "* reltol 1e-6 failed to converge in one mismatch sample of 30; 1e-5 is 1e-5 of a unit on u",
         ".options reltol=1e-5 vntol=1e-9 abstol=1e-13",
-        f".ic v(xota.cmc)={CMC_START} v(gp)={m.vcm} v(gn)={m.vcm}",
+        *start_point,
         "",
         "* comparator and the latch that holds the bit, and the comparator's input capacitance",
         *comparator(),
@@ -171,13 +211,14 @@ def deck(header, netlist, array, array_ports, vdd, ibias, period, inputs, output
             f"sci_reset_{half} ci_{half}_bot vcm phic 0 ideal",
             f"ssum_reset_{half} {summing} vsum phic 0 ideal",
         ] + half_switches(half, m)
-    stop = start + (CLOCKS + 1) * period
-    lines += runs(m, inputs, outputs, f"tran {period * 1e-3 * 1e9:.3f}n {stop * 1e9:.1f}n 0 {period * 5e-3 * 1e9:.3f}n")
+    stop = sum(clocks[-1])
+    shortest = min(length for _, length in clocks)
+    lines += runs(m, inputs, outputs, f"tran {shortest * 1e-3 * 1e9:.3f}n {stop * 1e9:.1f}n 0 {shortest * 5e-3 * 1e9:.3f}n")
     return "\n".join(lines) + "\n"
 
 
-def states(path, period, m=MAPPING):
-    """x at the end of phiT and of each later phiA, from one run's waveform."""
+def states(path, clocks, m=MAPPING):
+    """u = Vod / Vr at the end of phiT and of each later phiA, from one run's waveform."""
     try:
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
@@ -186,25 +227,25 @@ def states(path, period, m=MAPPING):
         raise BenchError(f"{path}: expected time, v(out_p), v(out_n) and v(bit), all finite")
     time, out_p, out_n, _ = data.T
     found = []
-    for clock in range(CLOCKS + 1):
-        end = PRELUDE + clock * period + PHI_A[1] * period
+    for clock, (start, length) in enumerate(clocks):
+        end = start + PHI_A[1] * length
         if end > time[-1]:
             raise BenchError(f"{path}: ends at {time[-1]:.3g} s, before phiA of clock {clock} ends")
         found.append((np.interp(end, time, out_p) - np.interp(end, time, out_n)) / m.vr)
     return np.array(found)
 
 
-def simulate(setup, period, inputs, tag):
+def simulate(setup, clocks, inputs, tag, ideal=False):
     folder, header, netlist, array, ports, vdd, ibias = setup
     outputs = [f"{tag}_{index}.txt" for index in range(len(inputs))]
-    run(folder, tag, deck(header, netlist, array, ports, vdd, ibias, period, inputs, outputs), outputs)
-    return [states(folder / output, period) for output in outputs]
+    run(folder, tag, deck(header, netlist, array, ports, vdd, ibias, clocks, inputs, outputs, ideal=ideal), outputs)
+    return [states(folder / output, clocks) for output in outputs]
 
 
 def settling_errors(inputs, fast, slow):
-    """(x(1) at 10 MHz - slow x(1)) / slow step for each input, from the states of both runs.
+    """(u(1) at 10 MHz - slow u(1)) / slow step for each input, from the states of both runs.
 
-    The transfer starts from the x(0) of the 10 MHz run. The slow run's step is the step that
+    The transfer starts from the u(0) of the 10 MHz run. The slow run's step is the step that
     the error is a fraction of, and one under 0.1 of a unit is refused.
     """
     errors = []
@@ -218,12 +259,12 @@ def settling_errors(inputs, fast, slow):
 
 def settling(setup):
     inputs = (0.0, 1.0)
-    fast = simulate(setup, PERIOD, inputs, "fast")
-    slow = simulate(setup, SLOW * PERIOD, inputs, "slow")
+    fast = simulate(setup, schedule(PERIOD, first=SLOW * PERIOD), inputs, "fast")
+    slow = simulate(setup, schedule(SLOW * PERIOD), inputs, "slow")
     errors = settling_errors(inputs, fast, slow)
     for x, quick, settled in zip(inputs, fast, slow):
-        print(f"x(0) = {x:g}: x(0) {quick[0]:.6f}, x(1) {quick[1]:.6f} at 10 MHz;"
-              f" x(0) {settled[0]:.6f}, x(1) {settled[1]:.6f} slow")
+        print(f"x = {x:g}: u(0) {quick[0]:.6f}, u(1) {quick[1]:.6f} at 10 MHz;"
+              f" u(0) {settled[0]:.6f}, u(1) {settled[1]:.6f} slow")
     print(f"settling_error = {abs(errors[0]):.4e}")
     print(f"settling_error_signed = {errors[0]:.4e}")
     print(f"settling_error_small = {errors[1]:.4e}")
@@ -231,9 +272,12 @@ def settling(setup):
 
 
 def offset(setup):
-    (found,) = simulate(setup, PERIOD, (0.0,), "offset")
-    print(f"x(1) = {found[1]:.6f}")
+    clocks = schedule(PERIOD)
+    (found,) = simulate(setup, clocks, (OFFSET_INPUT,), "offset")
+    (array_only,) = simulate(setup, clocks, (OFFSET_INPUT,), "offset_array", ideal=True)
     print(f"x0 = {found[0]:.4e}")
+    print(f"x0_array = {array_only[0]:.4e}")
+    print(f"x0_ota = {found[0] - array_only[0]:.4e}")
 
 
 def main(argv=None):

@@ -1,15 +1,15 @@
 Design review status
 ====================
 
-The architecture was read three times for ways in which the converter or its
+The architecture was read four times for ways in which the converter or its
 checks could fail. The first reading raised R1 to R12 and a minor finding, the
-second S1 to S6, and the reading of the second revision T1 to T5 and two
-unnumbered findings. This table gives, for each finding, the failing case, its
+second S1 to S6, the reading of the second revision T1 to T5 and two
+unnumbered findings, and the reading of the third revision U1 to U7. This table gives, for each finding, the failing case, its
 severity, the fix that the design now carries (or why there is none), the test
 or run that covers it today, and the step of the order of work that will cover
 it where nothing does yet.
 
-The severities of the T findings are the reviewer's. The others are ours,
+The severities of the T and U findings are the reviewer's. The others are ours,
 graded by what the failing case does:
 
 - high: a built part would miss a binding row of the specification, or cannot
@@ -21,11 +21,16 @@ graded by what the failing case does:
 Four fixes became the second revision of the architecture itself: the fully
 differential integrator (S1), offset storage in the OTA (S2, T4), one feedback
 factor for every transfer with the radix-only decoder (S3, T3), and START
-captured on a rising CLK edge (S4). The table says so where it applies.
+captured on a rising CLK edge (S4). The table says so where it applies. The
+third revision centred the integrator's state on the middle of the domain,
+Vod = Vr (x - 3/2), with new reference levels for the same capacitors (U1),
+and its model, benches, budget and case lists follow it.
 
 The six cases of the second review were run on the map model before the second
 revision, and `second_review_cases.md <second_review_cases.md>`_ gives those
-runs in full. A case that holds and whose fix is not built yet stays in
+runs in full. We keep studies/review2 as the record of that review: it runs the
+single-ended, uncentred map of the first plan with the model's uncentred
+decoder (``decode_uncentred``), and it is not ported to the centred mapping. A case that holds and whose fix is not built yet stays in
 signoff/pending as a ``miss:review2_*`` row.
 
 Steps of the order of work
@@ -94,11 +99,14 @@ Findings
        is part of the second revision.
      - ``sugarcells.model`` holds the mapping. In tests/test_model.py,
        ``test_left_plates_follow_the_table`` checks every left plate of both
-       halves, ``test_volts_and_units_agree`` runs the integrator in volts by
-       charge conservation and finds the same x(n) as the map in domain units,
-       and ``test_common_mode_unchanged_in_every_bit_clock`` finds x(0) equal
-       to the input and the output common mode at VCM in every clock. Step 8
-       runs the same mapping on the integrator's schematic.
+       halves in both phases of the centred table,
+       ``test_volts_and_units_agree`` runs the integrator in volts by charge
+       conservation and finds the same x(n) as the map in domain units, and
+       ``test_common_mode_unchanged_in_every_bit_clock`` finds u(0) = x − 3/2
+       and the output common mode at VCM in every clock. array_map and the
+       OTA benches take their switch levels from the same model
+       (sugarcells/integrator.py). Step 8 runs the same mapping on the
+       integrator's schematic with the real switches.
      - in part
    * - R3
      - ota_tail_half_width cannot fail ota_gain, because gm·ro moves only a
@@ -187,8 +195,9 @@ Findings
        mismatch by a make target outside CI.
      - The beta and beta_mismatch rows in ``make test`` now judge the
        differential β, (Ck_P + Ck_N)/(Ci_P + Ci_N) - 1, and the project rows
-       edge_gain_mismatch and edge_top_mismatch hold the array's spread over
-       30 samples to what the budget assumes. ``make mc SAMPLES=300`` runs the
+       edge_gain_mismatch, edge_top_mismatch and edge_bottom_mismatch hold
+       the array's spread over 30 samples to what the budget assumes, with
+       the centred edge figures of the third revision. ``make mc SAMPLES=300`` runs the
        same figures over 300 samples (doc/mc_report.md).
        ``sugarcells.estimator`` takes B from the converter's own bits
        (tests/test_estimator.py). decode_error over mismatch waits for the
@@ -255,23 +264,31 @@ Findings
        project row ota_offset (30 samples, 3σ).
      - ``studies/review2/case2_ota_offset.py``. The budget gives 30 µV of
        residual offset 0.082 of the limit and sets ota_offset at
-       \|x(0)\| ≤ 0.0015 units (3σ). ota_offset runs on the OTA's schematic
-       in the integrator over 30 samples: σ 4.5e-4 units (9 µV at the OTA),
-       mean 1.05e-3 units, which is the extracted array's own x(0): the
-       single-ended sample steps the summing nodes' common mode on φT, and
-       the halves' small differences turn that into an offset
-       (``studies/ota/sample_common_mode.py``, doc/ota.md).
+       \|x(0) - 3/2\| ≤ 0.0015 units (3σ). ota_offset runs on the OTA's
+       schematic in the integrator over 30 samples at x = 3/2 (finding U3):
+       σ 6.31e-4 units, of which the array's own part, printed beside it, has
+       σ 6.23e-4 from the MIM ratios of Cf0, Cf1 and Cs, and the OTA's own
+       part σ 3.24e-4 about a mean of 1.98e-4 (doc/ota.md).
      - open, negbeta_adc:spec:ota_offset/*
    * - S3
      - Cf0, Cf1 and Ck transferred on the φA that moved Cs, putting one domain
        unit on x(0).
      - high
-     - Ck, Cf0 and Cf1 sample VCM in the sampling clock and carry no charge on
-       φT, so every transfer has one feedback factor. This is part of the
-       second revision.
-     - ``studies/review2/case3_first_phase.py``. Step 8 (x(1) against the
-       input on the integrator), step 9 (φT in the clocks), step 11
-       (convert).
+     - Every φA connects the same capacitors, so every transfer has one
+       feedback factor (second revision). Under the centred mapping of the
+       third revision φT is a bit transfer with b = 0 from u = 0 plus the
+       input: in the sampling clock Ck samples VCM and Cf0 and Cf1 their
+       b = 0 levels, so they deliver 0, 2 and −3 units and Cs delivers
+       x − 1/2, and u(0) = x − 3/2.
+     - ``studies/review2/case3_first_phase.py`` (the first plan's case).
+       ``test_first_transfer_from_zero_gives_the_centred_input`` in
+       tests/test_model.py runs φT in volts and finds u(0) = x − 3/2 with each
+       group's charge as the table gives it, and
+       ``test_left_plates_follow_the_table`` checks every left plate in both
+       phases. array_map wires the same levels from the model
+       (sugarcells/integrator.py) and reads x(0) within 7.5e-4 of x at every
+       input on the extracted array. Step 8 (u(0) against the input with the
+       real switches), step 9 (φT in the clocks), step 11 (convert).
      - open, miss:review2_first_phase
    * - S4
      - START and BIT had no CLK edge, and a stream framed one clock off errs
@@ -320,28 +337,33 @@ Findings
      - medium, high with a high-gain OTA
      - The budget carries the edge terms, the OTA gain has an upper bound,
        and the project row map_edges holds B below 5/3 by the 3σ spread.
-     - ``test_inputs_above_the_two_cycle_top_give_the_same_bits`` in
-       tests/test_model.py shows the effect (B 0.3 % above 5/3, every input
-       above the two-cycle's top gives 1010..., error above 0.9 of the limit
-       at x = 3). The budget puts the top of the gain window at 77.6 dB for
-       8 µm units and holds map_edges at 0.00225 below (Cf0 + Cf1)/Cf1
-       (doc/studies/error_budget.md). Step 6 (ota_dc prints the greatest
-       gain), steps 8 and 11 (map_edges).
+     - ``test_inputs_outside_the_two_cycle_give_the_same_bits`` in
+       tests/test_model.py shows the effect on the centred map (B 0.3 %
+       above 5/3, every input above the two-cycle's top gives 1010... and
+       every input below its bottom 0101..., error above 0.9 of the limit at
+       x = 0 and x = 3). The edge formulas are the centred ones of finding
+       U5, and the budget puts the top of the gain window at 76.7 dB for
+       8 µm units (doc/studies/error_budget.md), which ``make check-ota``
+       holds on ota_dc's greatest gain at every corner. Steps 8 and 11
+       (map_edges).
      - in part
    * - T3
      - One estimated β in the eq. (6) decoder leaves 3.8 times the decode
        limit at 60 dB.
      - medium
      - The radix-only decoder and estimator of the second revision, with the
-       reference terms fixed at 3 and 2.
+       reference terms fixed by Cf0/Ci = 2 and Cf1/Ci = 3. Under the centred
+       mapping of the third revision they are +1 and −1 in u, and the
+       decoder is x = 3/2 + Σ (−1)^n B^−(n+1) (2 b(n) − 1).
      - ``test_radix_only_decoder_holds_at_60_db_where_eq6_fails`` in
        tests/test_model.py: at 60 dB (g from f = 3/29) the eq. (6) form at its
        best single β is above 3 times the decode limit and the radix-only
        form with B is below 0.25. ``studies/model/decoders.py`` gives the
-       figures on 30001 inputs: 3.81 times the limit for eq. (6) at its best
-       β of 1.6754, 0.127 to 0.191 for the radix-only form, and 3.95 for a
-       decoder fixed at 5/3. The estimator that supplies B comes in step 2
-       with the error budget.
+       figures on 30001 inputs on the centred model: 3.07 times the limit
+       for eq. (6) at its best β of 1.6767 (3.81 on the uncentred model of
+       the second revision), 0.127 to 0.191 for the radix-only form, and
+       3.20 for a decoder fixed at 5/3. The estimator supplies B from the
+       converter's own bits (tests/test_estimator.py).
      - in part
    * - T4
      - Ci left across the OTA in unity gain stores Vos, and a reset switch
@@ -357,9 +379,12 @@ Findings
        (``test_ota_offset_in_the_sample_and_each_transfer`` in
        tests/test_model.py), and the budget sizes the series switch
        (12.8 µm lvt gate). ota_settling and ota_offset run the OTA in the
-       integrator with that series switch as transistors inside the loop,
-       and ota_offset reads x(0) with AIN = VREFN (benches/ota_integrator.py,
-       doc/ota.md).
+       integrator with that series switch as transistors inside the loop.
+       Under the centred mapping ota_offset reads x(0) at x = 3/2
+       (AIN = VREFN + 1.5 Vr), where u(0) = 0, and prints the array's own
+       part with an ideal amplifier beside it, because at AIN = VREFN it
+       would read the common gain factor (finding U3,
+       benches/ota_integrator.py, doc/ota.md).
      - open, negbeta_adc:spec:ota_offset/*
    * - T5
      - The lvt switch pfet leaks 0.41 µA/µm at ff_hot, so 4 µm of it with VDD
@@ -391,4 +416,108 @@ Findings
      - Odd-by-odd grids. cap_array uses 5 × 7 inner sites.
      - ``test_group_centroids_at_array_centre`` on the single-ended array.
        Steps 3 and 4 (``make check-centroid`` on the differential array).
+     - in part
+   * - U1
+     - With Vod = Vr x the domain uses Vod from 0 to 0.6 V, where the OTA
+       schematic falls from 72 dB to 64 to 68 dB, and that curve costs 0.18
+       (tt), 0.59 (ss_cold) and 0.27 (ff_hot) of the decode limit.
+     - high
+     - The third revision: the state is centred, Vod = Vr (x - 3/2), with new
+       reference levels for the same capacitors. ota_gain judges the domain's
+       range, Vod = ±1.5 Vr, and the own row ota_gain_spread the change of
+       1/A there.
+     - ``sugarcells.model`` runs the centred map, and tests/test_model.py
+       holds the table (``test_left_plates_follow_the_table``,
+       ``test_first_transfer_from_zero_gives_the_centred_input``,
+       ``test_volts_and_units_agree``), the centred decoder against eq. (6)
+       at 5/3 and against the uncentred form at 1.65 by a hand calculation
+       (``test_centred_decode_against_the_uncentred_form_by_hand``).
+       ota_dc prints five points inside the domain's range and two beyond:
+       the least gain inside is 71.4, 71.9 and 68.6 dB and 1/A changes by
+       2.3e-5, 2.6e-5 and 4.4e-5 (tt, ss_cold, ff_hot) against the
+       budget's 5e-5 (ota_gain/schematic and ota_gain_spread/schematic).
+       ``studies/budget/gain_curve.py`` runs those points through the model
+       with the estimator: it costs 0.019 (tt), 0.034 (ss_cold) and 0.048 (ff_hot) of the decode limit beyond a flat gain, where the one-sided range of the second revision cost 0.18, 0.59 and 0.27 (doc/studies/error_budget.md). Step 7 (the rows on the extracted
+       OTA).
+     - in part, negbeta_adc:spec:ota_gain_spread
+   * - U2
+     - Cs is the one capacitor whose halves do not move in opposite
+       directions, so φT steps the summing nodes' common mode, and the
+       extracted halves turn that into a gain and offset error of the sample.
+     - medium
+     - A share of its own in the budget, measured on the extracted array,
+       and the summing-node routing mirrored between the halves if the share
+       is over its line.
+     - ``studies/ota/sample_common_mode.py`` on the extracted array with
+       array_map's ideal amplifier: the error of x(0) is 4.1e-4 − 3.9e-4 x
+       (+4.1e-4 at x = 0, −7.5e-4 at x = 3), and ``studies/budget/sample_step.py`` gives the worst corner's line (ff_hot, 4.60e-4 − 4.26e-4 x) a share of 0.068 of the decode limit after estimation. Its line in the budget is the 8.2e-4 units at x = 3 (0.07 of the limit) that array_map_offset already held, and the line reaches 8.18e-4 there at ff_hot, within it by a thin margin, so the summing-node routing was not mirrored
+       (doc/studies/error_budget.md).
+     - in part
+   * - U3
+     - ota_offset at AIN = VREFN reads u(0) = -3/2, so x(0) shows 1.5 (1 - g),
+       0.015 units at tt, with no offset at all.
+     - high
+     - ota_offset measures at x = 3/2 (AIN = VREFN + 1.5 Vr), where
+       u(0) = 0, and prints the array's own part beside it.
+     - benches/ota_integrator.py offset, 30 samples at tt on the schematic:
+       x(0) − 3/2 has mean 1.4e-5 and σ 6.31e-4, so mean ± 3σ reaches
+       1.91e-3 against the row's 1.5e-3. The array's own part (the same deck
+       with an ideal amplifier) has σ 6.23e-4, which is the MIM ratio
+       mismatch of Cf0, Cf1 and Cs at 8 µm units, and the OTA's own part
+       has mean 1.98e-4 and σ 3.24e-4 (inside the row). At x = 3/2 the
+       charges of Cf0, Cf1 and Cs cancel only for exact ratios, so the row
+       also reads the array's input offset, which the budget counts in its
+       mismatch share (finding U6). Step 7 (the extracted OTA).
+     - open, negbeta_adc:spec:ota_offset/*
+   * - U4
+     - Three held inputs at three thresholds give the estimator B to 3.1e-3
+       at 13 bits, and convert and wake did not fit their CI lines at 20 to
+       26 bits.
+     - high
+     - Every convert run starts at PD release and gives the wake time,
+       conversions run to 20 bits, and the CI lines are rebalanced (convert
+       with wake 20 minutes, DRC, LVS and extraction 4).
+     - tests/cases/convert.csv and convert_all.csv are regenerated by
+       ``studies/budget/cases.py`` with the estimator calibrated on 20-bit
+       conversions and a full-swing input first in each θ's list, checked by
+       tests/test_convert_cases.py. doc/ci-budget.md carries the new lines.
+       Step 11 (convert with wake).
+     - in part
+   * - U5
+     - The edge formulas were the uncentred ones. In u the two-cycle is
+       ±1/(B − 1), so both domain ends move in by 2.25 (B − 5/3).
+     - medium
+     - The model and the budget take the centred two-cycle, and map_edges
+       holds it outside the images of x = 0 and x = 3 by the array's 3σ
+       margins.
+     - ``two_cycle`` in ``sugarcells.model`` and
+       ``test_two_cycle_at_the_middle_plus_and_minus_one_over_b_less_one``
+       and ``test_inputs_outside_the_two_cycle_give_the_same_bits`` in
+       tests/test_model.py. The budget's 3σ edge margins for 8 µm units are 0.00559 units at the top
+       and 0.00519 at the bottom, 0.00249 and 0.00231 as a shortfall of B,
+       where the plan gave 0.00262 at the top (``edge_margins`` and
+       ``edge_margin_spread`` in studies/budget/design.py, with
+       tests/test_budget.py). They put the top of the gain window at
+       76.76 dB, and ``make check-ota`` holds ota_dc's greatest gain to
+       76.7 dB (72.8 dB at ss_cold). cap_weights prints the array's own
+       centred margins, held over 30 samples by edge_top_mismatch
+       (−0.00535 to 0.00540) and edge_bottom_mismatch (−0.00483 to 0.00467).
+       Over 300 samples edge_top reaches −0.005603, past its row by 1.3e-5,
+       because the limits equal the model's 3σ and the extracted array sits
+       2.7e-4 off nominal (miss:edge_top_300_samples). Steps 8 and 11 (map_edges).
+     - in part
+   * - U6
+     - The input's gain error was pinned on Cs against Cf1 alone.
+     - low
+     - The input's gain and offset come from Cs against Cf0 and Cf1
+       together, and the mismatch share is rerun with the centred charges.
+     - ``test_input_ratios_give_the_sample_offset_and_gain_error`` in tests/test_budget.py: on the model Cf1 alone 0.1 % high offsets every input by −1.875e-3 units and Cs 0.1 % high gives 1e-3 (x − 1/2). The mismatch share of doc/studies/error_budget.md is rerun with the centred charges (0.176 of the limit, worst of 200 samples, against 0.20 before).
+     - closed
+   * - U7
+     - The reference pins' current doubles under the centred mapping, and a
+       signed sum of pin currents would let VREFN's cancel VREFP's.
+     - low
+     - The budget's current column takes the new figure, and active_current
+       adds the magnitude of each pin's own mean current.
+     - ``studies/budget/columns.py`` takes each reference pin's own mean current, 3.19 µA with b = 1 in half the clocks and 3.5 µA at θ = 1.2, twice the second revision's 1.6 µA (``test_reference_pin_current_by_hand`` in tests/test_budget.py). The total by the allowances is 129.2 µA, and 137.4 µA (tt), 132.6 µA (ss_cold) and 139.8 µA (ff_hot) with the OTA as measured (doc/studies/error_budget.md). Step 11 (active_current).
      - in part

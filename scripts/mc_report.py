@@ -22,7 +22,7 @@ from sugarcells.checks.hand_capacitance import NUMBER  # noqa: E402
 
 USAGE = "python scripts/mc_report.py SPEC_DIR REPORT COMMAND"
 BENCH = "cap_weights"
-FIGURES = ("beta", "beta_p", "beta_n", "edge_gain", "edge_top")
+FIGURES = ("beta", "beta_p", "beta_n", "edge_gain", "edge_top", "edge_bottom")
 CONFIG = ROOT / "signoff" / "negbeta_adc.toml"
 
 SAMPLE = re.compile(r"tt_sample_(\d+)")

@@ -2,8 +2,8 @@
 
 The estimator takes conversions of the same inputs at two or more thresholds. Their true
 values are never used, only the fact that each input was held while it was converted at
-every threshold. A different threshold gives a different bit sequence, and the radix-only
-decodes of those sequences agree only at the true B, so we take the B that makes the decodes
+every threshold. A different threshold gives a different bit sequence, and the centred
+radix-only decodes of those sequences agree only at the true B, so we take the B that makes the decodes
 of each input agree best. Each conversion may run past its 13 bits, and every bit is used.
 Offsets and a common gain g move all decodes of one input alike and do not move the estimate.
 
@@ -17,7 +17,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sugarcells.model import LENGTH, S, DECODE_LIMIT, ModelError, check_bits, decode_radix
+from sugarcells.model import LENGTH, MIDDLE, S, DECODE_LIMIT, ModelError, check_bits, decode_radix
 
 # a radix outside this range leaves no valid threshold inside [1.2, 1.8]
 SEARCH = (1.45, 1.95)
@@ -102,14 +102,14 @@ def rebuilt_states(bits, radix, tail):
     count = bits.shape[0] - tail
     if count < 1:
         return np.empty(0), np.empty(0, dtype=np.int8)
-    # backwards from the mid-domain remainder, x(n) = (3 + 2 b(n) - x(n+1)) / B
-    value = np.full(bits.shape[1], 1.5)
+    # backwards from the mid-domain remainder in the centred map, u(n) = (2 b(n) - 1 - u(n+1)) / B
+    value = np.zeros(bits.shape[1])
     for n in range(bits.shape[0] - 1, count - 1, -1):
-        value = (3.0 + 2.0 * bits[n] - value) / radix
+        value = (2.0 * bits[n] - 1.0 - value) / radix
     states = np.empty((count, bits.shape[1]))
     for n in range(count - 1, -1, -1):
-        value = (3.0 + 2.0 * bits[n] - value) / radix
-        states[n] = value
+        value = (2.0 * bits[n] - 1.0 - value) / radix
+        states[n] = MIDDLE + value
     return states.ravel(), bits[:count].ravel()
 
 

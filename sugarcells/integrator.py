@@ -4,11 +4,20 @@ benches/array_map.py and benches/ota_integrator.py both wire the extracted cap_a
 way: ideal switches (the model `ideal`, closed at a control of 1) driven by clocks at 0 and
 1 (phic, phia, phib, strobe, late), an ideal comparator that the strobe latches into bit,
 and for each half the switches of Ck, Cf0, Cf1 and Cs. Ci's switches, and the amplifier,
-differ between the benches and are not here.
+differ between the benches and are not here. The level of every left plate in every phase
+comes from the reference model's Mapping, so the benches wire the table that the model runs.
 """
 
 GROUPS = ("ck", "cf0", "cf1", "cs")
 HALVES = ("p", "n")
+
+# the phases in which a left plate takes a level: the sampling clock, late phiB for b = 0
+# and b = 1, and phiA
+PHASES = ("phic", "zero", "one", "phia")
+
+
+class WiringError(ValueError):
+    pass
 
 
 def levels(mapping, theta):
@@ -26,9 +35,13 @@ def levels(mapping, theta):
 
 
 def comparator():
-    """The ideal comparator, the latch that holds its bit, and the controls that the bit sets."""
+    """The ideal comparator, which decides 1 when Vod >= VTHP - VTHN as the model does, and the latch that holds its bit.
+
+    x = 3/2 lies on the threshold at theta = 1.5, and with ideal capacitors Vod is then zero to
+    within the solver's tolerance, so a smooth comparator would leave the bit undecided there.
+    """
     return [
-        "bcmp cmp 0 v = 0.5 + 0.5 * tanh(1e7 * (v(out_p, out_n) - v(vthp, vthn)))",
+        "bcmp cmp 0 v = v(out_p, out_n) >= v(vthp, vthn) ? 1 : 0",
         "sstrobe cmp bit strobe 0 ideal",
         "chold bit 0 1p",
         "rhold bit 0 1e13",
@@ -41,37 +54,59 @@ def controls():
         "brest rest 0 v = v(phib) + v(phic)",
         "bone one 0 v = v(late) * v(bit)",
         "bzero zero 0 v = v(late) * (1 - v(bit))",
-        "bvcm_hold vcm_hold 0 v = v(phia) + v(phic)",
-        "bvcm_cs vcm_cs 0 v = v(phia) + v(late)",
-        "bvcm_cf0 vcm_cf0 0 v = v(phia) + v(phic) + v(zero)",
     ]
 
 
+def plate_nodes(group, half, mapping):
+    """{phase: node} of one left plate, from the model's levels: vcm, vrefp, vrefn, ain or an output."""
+    names = {mapping.vcm: "vcm", mapping.vrefp: "vrefp", mapping.vrefn: "vrefn"}
+    upper = half.upper()
+    outputs = ("out_p", "out_n")
+    found = {
+        "phic": mapping.left_plate(group, upper, 0, True, "ain", outputs),
+        "zero": mapping.left_plate(group, upper, 0, False, "ain", outputs),
+        "one": mapping.left_plate(group, upper, 1, False, "ain", outputs),
+        "phia": mapping.transfer_plate(group, upper),
+    }
+    nodes = {}
+    for phase, level in found.items():
+        if isinstance(level, str):
+            nodes[phase] = level
+        elif level in names:
+            nodes[phase] = names[level]
+        else:
+            raise WiringError(f"{group} of half {upper}: level {level!r} in {phase} is no pin of the bench")
+    return nodes
+
+
 def half_switches(half, mapping):
-    """The reference source and the switches of Ck, Cf0, Cf1 and Cs of one half.
+    """The switches of Ck, Cf0, Cf1 and Cs of one half, with a control source for each that needs one.
 
     Each top plate joins the half's summing node (ci_HALF_top) on phiA and rests at VSUM
-    otherwise; each bottom plate samples what the table says on late phiB or phiC and sits at
-    VCM on phiA.
+    otherwise. Each bottom plate has one switch to every node that it takes in some phase,
+    closed in those phases. A level that does not depend on the bit is taken on the whole of
+    late phiB.
     """
-    other = "n" if half == "p" else "p"
-    reference = mapping.vrefp if half == "p" else mapping.vrefn
     summing = f"ci_{half}_top"
-    lines = [f"vref_{half} ref_{half} 0 {reference}"]
+    lines = []
     for group in GROUPS:
         top = f"{group}_{half}_top"
         lines += [f"s{group}_a_{half} {top} {summing} phia 0 ideal",
                   f"s{group}_b_{half} {top} vsum rest 0 ideal"]
-    lines += [
-        f"sck_vcm_{half} ck_{half}_bot vcm vcm_hold 0 ideal",
-        f"sck_out_{half} ck_{half}_bot out_{other} late 0 ideal",
-        f"scf1_vcm_{half} cf1_{half}_bot vcm vcm_hold 0 ideal",
-        f"scf1_ref_{half} cf1_{half}_bot ref_{half} late 0 ideal",
-        f"scf0_vcm_{half} cf0_{half}_bot vcm vcm_cf0 0 ideal",
-        f"scf0_ref_{half} cf0_{half}_bot ref_{half} one 0 ideal",
-        f"scs_vcm_{half} cs_{half}_bot vcm vcm_cs 0 ideal",
-        f"scs_in_{half} cs_{half}_bot {'ain' if half == 'p' else 'vrefn'} phic 0 ideal",
-    ]
+    for group in GROUPS:
+        phases = {}
+        for phase, node in plate_nodes(group, half, mapping).items():
+            phases.setdefault(node, []).append(phase)
+        for node, used in phases.items():
+            if "zero" in used and "one" in used:
+                used = [phase for phase in used if phase not in ("zero", "one")] + ["late"]
+            name = f"{group}_{node}_{half}"
+            if len(used) == 1:
+                control = used[0]
+            else:
+                control = f"c{name}"
+                lines.append(f"b{control} {control} 0 v = {' + '.join(f'v({phase})' for phase in used)}")
+            lines.append(f"s{name} {group}_{half}_bot {node} {control} 0 ideal")
     return lines
 
 

@@ -5,8 +5,9 @@ A/D Converter Based on the Negative beta-Map with a Discrete-Time Integrator". T
 differential integrator is modelled twice: in volts, by charge conservation on both
 summing nodes with the left plates driven as the voltage-mapping table says, and in
 domain units, as the map with a common gain factor g that the error budget and the
-decoders work with. The two agree exactly for matched halves, and to second order in
-the mismatch between the halves.
+decoders work with. The state is centred on the middle of the domain, Vod = Vr (x - 3/2),
+so the map in u = x - 3/2 reads u(n+1) = -(5/3) u(n) + 2 b(n) - 1. The two models agree
+exactly for matched halves, and to second order in the mismatch between the halves.
 """
 
 import math
@@ -27,6 +28,9 @@ HALVES = ("P", "N")
 
 # each group against Ci, eq. (16) with s = 3 and beta = 5/3
 NOMINAL_RATIOS = {"ck": 8 / 3, "cf0": 2.0, "cf1": 3.0, "cs": 1.0}
+
+# the middle of the domain, where Vod = 0
+MIDDLE = S / 2
 
 
 class ModelError(ValueError):
@@ -142,11 +146,27 @@ def decode_eq6(bits, beta=BETA, s=S):
     return value + (-gamma) ** len(bits) * s / 2
 
 
-def decode_radix(bits, radix, base=3.0, step=2.0, middle=None):
-    """Radix-only decoder: x = sum of (-1)^n B^-(n+1) (base + step b(n)) plus the remainder.
+def decode_radix(bits, radix, low=-1.0, high=1.0):
+    """Radix-only decoder of the centred map: x = 3/2 + sum of (-1)^n B^-(n+1) (2 b(n) - 1).
 
-    The reference terms stay at Cf1/Ci = 3 and Cf0/Ci = 2, because finite gain and
-    settling scale every transfer by one factor g and so move only the radix B = g beta.
+    The map in u = x - 3/2 is u(n+1) = high b(n) + low (1 - b(n)) - B u(n), with the reference
+    terms fixed at +1 and -1 by Cf0/Ci = 2 and Cf1/Ci = 3. Finite gain and settling scale every
+    transfer, the sample included, by one factor g, which cancels, so only the radix B = g beta
+    moves. The unknown remainder is taken at the middle of the domain, u = 0, so it adds nothing.
+    """
+    bits = check_bits(bits)
+    radix = check_beta(radix, "radix B")
+    value = np.zeros(bits.shape[1:])
+    for n, bit in enumerate(bits):
+        value = value + (-1) ** n * radix ** -(n + 1) * (low + (high - low) * bit)
+    return MIDDLE + value
+
+
+def decode_uncentred(bits, radix, base=3.0, step=2.0, middle=None):
+    """The radix form of the uncentred map x(n+1) = base + step b(n) - B x(n), remainder at base/2.
+
+    It equals decode_radix at B = 5/3 only. For any other B its constant term moves with B,
+    so it no longer matches an integrator whose every transfer is scaled by one factor g.
     """
     bits = check_bits(bits)
     radix = check_beta(radix, "radix B")
@@ -155,6 +175,17 @@ def decode_radix(bits, radix, base=3.0, step=2.0, middle=None):
     for n, bit in enumerate(bits):
         value = value + (-1) ** n * radix ** -(n + 1) * (base + step * bit)
     return value + (-1 / radix) ** len(bits) * middle
+
+
+def two_cycle(radix, low=-1.0, high=1.0):
+    """Both points of the map's edge two-cycle (bits 1, 0, 1, ...), in domain units, bottom first.
+
+    In u they are (B low - high) / (B^2 - 1) and (B high - low) / (B^2 - 1), that is
+    -+1/(B - 1) for terms of -1 and +1, so they sit on the domain's ends at B = 5/3.
+    """
+    radix = check_beta(radix, "radix B")
+    square = radix ** 2 - 1
+    return MIDDLE + (radix * low - high) / square, MIDDLE + (radix * high - low) / square
 
 
 def error_of_limit(decoded, inputs, s=S):
@@ -194,9 +225,10 @@ def best_eq6_beta(bits_by_theta, inputs, low=1.6, high=1.7):
 class Mapping:
     """Pin voltages of the differential integrator and what each left plate samples.
 
-    One domain unit is Vr = VREFP - VREFN of differential output, so x = Vod / Vr, and
-    the single-ended input reads x = (AIN - VREFN) / Vr. The right plates of the input
-    capacitors rest at vsum, the level of the summing nodes, when they are not on them.
+    One domain unit is Vr = VREFP - VREFN of differential output, centred on the middle of
+    the domain, so Vod = Vr (x - 3/2), and the single-ended input reads x = (AIN - VREFN) / Vr.
+    The right plates of the input capacitors rest at vsum, the level of the summing nodes,
+    when they are not on them.
     """
 
     vcm: float = 0.9
@@ -212,8 +244,9 @@ class Mapping:
         return self.vcm - self.vr / 2
 
     def threshold_pins(self, theta):
-        """VTHP and VTHN, centred on VCM, with VTHP - VTHN = theta Vr."""
-        return self.vcm + theta * self.vr / 2, self.vcm - theta * self.vr / 2
+        """VTHP and VTHN, centred on VCM, with VTHP - VTHN = (theta - 3/2) Vr."""
+        half = (theta - MIDDLE) * self.vr / 2
+        return self.vcm + half, self.vcm - half
 
     def ain(self, x):
         return self.vrefn + np.asarray(x) * self.vr
@@ -224,29 +257,35 @@ class Mapping:
     def left_plate(self, group, half, bit=0, sampling=False, ain=None, outputs=None):
         """Level on a left plate in the phase before a transfer (phiB, or phiC for the sample).
 
-        outputs is (P output, N output), which Ck samples crosswise in the bit clocks.
-        In the sampling clock Ck, Cf0 and Cf1 sample VCM, so that they deliver no charge
-        on the transfer, and Cs samples AIN on P and VREFN on N.
+        outputs is (P output, N output), which Ck samples crosswise in the bit clocks. In the
+        sampling clock Ck samples VCM, Cf0 and Cf1 their levels for b = 0, Cs of P samples AIN
+        and Cs of N stays at VCM, so that phiT is a bit transfer with b = 0 plus the input.
         """
         p = half == "P"
-        if sampling:
-            if group == "cs":
-                return ain if p else self.vrefn
-            return self.vcm
+        if group == "cs":
+            return ain if sampling and p else self.vcm
         if group == "cf1":
-            return self.vrefp if p else self.vrefn
+            return self.vrefn if p else self.vrefp
         if group == "cf0":
-            if not bit:
+            if sampling or not bit:
                 return self.vcm
             return self.vrefp if p else self.vrefn
         if group == "ck":
+            if sampling:
+                return self.vcm
             return outputs[1] if p else outputs[0]
-        if group == "cs":
-            return self.vcm
         raise ModelError(f"no capacitor group {group!r}")
 
+    def transfer_plate(self, group, half):
+        """Level on a left plate on phiA: VREFN (P) or VREFP (N) for Cf0, VCM for the rest."""
+        if group not in GROUPS:
+            raise ModelError(f"no capacitor group {group!r}")
+        if group == "cf0":
+            return self.vrefn if half == "P" else self.vrefp
+        return self.vcm
+
     def output_limit(self, output_range):
-        """Largest |x| that keeps both outputs inside output_range (volts, per output)."""
+        """Largest |Vod| / Vr that keeps both outputs inside output_range (volts, per output)."""
         low, high = output_range
         return 2 * min(high - self.vcm, self.vcm - low) / self.vr
 
@@ -290,19 +329,26 @@ class Converter:
     """The differential integrator as a map in domain units, vectorised over inputs.
 
     Each transfer solves the same charge equations as run_volts, in units of Vr, for the
-    differential output x and the common mode c of the summing nodes. For matched halves
-    it reduces to x(n+1) = g ((1 + 1/A - ck) x(n) + cf1 + cf0 b(n) + ctot vos/Vr) with
-    g = 1 / (1 + 1/(A f)), so the radix is B = g (ck - 1 - 1/A). With mismatched halves
-    the common mode that the single-ended sample puts on the summing nodes also reaches
-    x. gain is a further common factor on every transfer (linear settling, say), taken
-    on top of the open-loop gain A. Offsets and noise are in volts: ota_offset at the
-    OTA's input, noise added to Vod after each transfer, comparator_noise at each
-    decision.
+    differential output u = Vod / Vr and the common mode c of the summing nodes. For matched
+    halves it reduces to u(n+1) = g ((1 + 1/A - ck) u(n) + cf0 (1 + b(n)) - cf1 + ctot vos/Vr)
+    with g = 1 / (1 + 1/(A f)), so the radix is B = g (ck - 1 - 1/A) and the reference terms
+    are g (cf0 - cf1) for b = 0 and g (2 cf0 - cf1) for b = 1. With mismatched halves the
+    common mode that the single-ended sample puts on the summing nodes also reaches u.
+
+    gain is a further common factor on every transfer (linear settling, say), taken on top
+    of the open-loop gain A. gain_curve, when given, is 1/A as a function of Vod in volts,
+    taken at the level that each transfer settles to, in place of 1/open_loop_gain.
+    sample_error (offset, slope) adds offset + slope x to u(0), in domain units, for an
+    error of the sample that the charge equations do not hold. Offsets and noise are in
+    volts: ota_offset at the OTA's input, noise added to Vod after each transfer,
+    comparator_noise at each decision. States are given back in domain units, x = 3/2 + u.
     """
 
     ratios: dict = field(default_factory=dict)
     gain: float = 1.0
     open_loop_gain: float = math.inf
+    gain_curve: object = None
+    sample_error: tuple = (0.0, 0.0)
     ota_offset: float = 0.0
     threshold_offset: float = 0.0
     noise: float = 0.0
@@ -316,6 +362,14 @@ class Converter:
         check_gain(self.gain)
         if _finite("open-loop gain", min(self.open_loop_gain, 1e300)) <= 0:
             raise ModelError(f"open-loop gain {self.open_loop_gain} must be positive")
+        if self.gain_curve is not None and not callable(self.gain_curve):
+            raise ModelError(f"gain_curve must be a function of Vod, got {self.gain_curve!r}")
+        try:
+            offset, slope = self.sample_error
+        except (TypeError, ValueError):
+            raise ModelError(f"sample_error must be (offset, slope), got {self.sample_error!r}") from None
+        _finite("sample_error offset", offset)
+        _finite("sample_error slope", slope)
         for name in ("noise", "comparator_noise"):
             if _finite(name, getattr(self, name)) < 0:
                 raise ModelError(f"{name} {getattr(self, name)} must not be negative")
@@ -328,65 +382,96 @@ class Converter:
     def inverse_gain(self):
         return 0.0 if math.isinf(self.open_loop_gain) else 1 / self.open_loop_gain
 
+    def _settled(self):
+        total = sum(self.mean(group) for group in GROUPS)
+        return self.gain / (1 + (1 + total) * self.inverse_gain)
+
     @property
     def radix(self):
-        """B of the matched-half map with the mean ratios."""
-        total = sum(self.mean(group) for group in GROUPS)
-        settled = 1 / (1 + (1 + total) * self.inverse_gain)
-        return self.gain * settled * (self.mean("ck") - 1 - self.inverse_gain)
+        """B of the matched-half map with the mean ratios and open_loop_gain."""
+        return self._settled() * (self.mean("ck") - 1 - self.inverse_gain)
 
-    def _left_charge(self, half, x, bits, sampling, x_in):
-        """Charge of one half's left plates against VCM, in units of a unit Ci times Vr."""
+    @property
+    def reference_terms(self):
+        """(low, high): the u-form map's terms for b = 0 and b = 1, matched halves, mean ratios."""
+        cf0, cf1 = self.mean("cf0"), self.mean("cf1")
+        return self._settled() * (cf0 - cf1), self._settled() * (2 * cf0 - cf1)
+
+    def _left_charge(self, half, u, bits, sampling, x_in):
+        """Charge that one half's left plates deliver on phiA, sum of C (level before - level on phiA).
+
+        In units of a unit Ci times Vr. Ck samples the opposite output, -sign u/2 against VCM,
+        Cf1 swings sign/2 and Cf0 sign (1 + b)/2 the other way, and Cs of P moves x - 1/2 on phiT.
+        """
         ratio = self.ratios[half]
         sign = 1 if half == "P" else -1
+        charge = sign * (ratio["cf0"] * (1 + bits) - ratio["cf1"]) / 2
         if sampling:
-            level = x_in - 0.5 if half == "P" else -0.5
-            return ratio["ci"] * ratio["cs"] * level
-        # Ck samples the opposite output, -sign x/2 against VCM
-        return ratio["ci"] * sign * (-ratio["ck"] * x + ratio["cf1"] + ratio["cf0"] * bits) / 2
+            if half == "P":
+                charge = charge + ratio["cs"] * (x_in - 0.5)
+        else:
+            charge = charge - sign * ratio["ck"] * u / 2
+        return ratio["ci"] * charge
 
-    def _transfer(self, x, common, bits, sampling, x_in, rng):
+    def _solve(self, right_p, right_n, lam, vos):
+        a_p, a_n = self._area["P"], self._area["N"]
+        ci_p, ci_n = self.ratios["P"]["ci"], self.ratios["N"]["ci"]
+        u_next = -2 * (a_n * right_p - a_p * right_n - a_p * a_n * vos) / (
+            a_n * ci_p + a_p * ci_n + 2 * a_p * a_n * lam)
+        common_next = (right_p - a_p * vos / 2 + (ci_p + a_p * lam) * u_next / 2) / a_p
+        return u_next, common_next
+
+    @property
+    def _area(self):
+        return {half: self.ratios[half]["ci"] * (1 + sum(self.ratios[half][group] for group in GROUPS))
+                for half in HALVES}
+
+    def _inverse(self, u):
+        if self.gain_curve is None:
+            return self.inverse_gain
+        return np.asarray(self.gain_curve(np.asarray(u) * self.mapping.vr), dtype=float)
+
+    def _transfer(self, u, common, bits, sampling, x_in, rng, lam_before):
         vos = self.ota_offset / self.mapping.vr
-        lam = self.inverse_gain
         held = {}
-        area = {}
         for half in HALVES:
-            ratio = self.ratios[half]
-            area[half] = ratio["ci"] * (1 + sum(ratio[group] for group in GROUPS))
             if sampling:
-                # Ci leaves its reset with its plates at VSUM and VCM, the charge it holds
-                # at x = 0, so the first transfer puts no common-mode step on the summing nodes
+                # Ci leaves its reset with its plates at VSUM and VCM, the charge it holds at u = 0,
+                # so the first transfer puts no common-mode step on the summing nodes
                 held[half] = 0.0
             else:
                 sign = 1 if half == "P" else -1
-                difference = vos - lam * x
-                held[half] = ratio["ci"] * (common + sign * (difference - x) / 2)
-        right_p = held["P"] - self._left_charge("P", x, bits, sampling, x_in)
-        right_n = held["N"] - self._left_charge("N", x, bits, sampling, x_in)
+                difference = vos - lam_before * u
+                held[half] = self.ratios[half]["ci"] * (common + sign * (difference - u) / 2)
+        right_p = held["P"] - self._left_charge("P", u, bits, sampling, x_in)
+        right_n = held["N"] - self._left_charge("N", u, bits, sampling, x_in)
 
-        a_p, a_n = area["P"], area["N"]
-        ci_p, ci_n = self.ratios["P"]["ci"], self.ratios["N"]["ci"]
-        x_next = -2 * (a_n * right_p - a_p * right_n - a_p * a_n * vos) / (
-            a_n * ci_p + a_p * ci_n + 2 * a_p * a_n * lam)
-        common_next = (right_p - a_p * vos / 2 + (ci_p + a_p * lam) * x_next / 2) / a_p
+        lam = self.inverse_gain
+        u_next, common_next = self._solve(right_p, right_n, lam, vos)
+        if self.gain_curve is not None:
+            # 1/A at the level the transfer settles to, by fixed-point passes; each pass shrinks
+            # the error by about Ctot/Ci |Vod| d(1/A)/dVod, well below 0.1 for any gain we meet
+            for _ in range(8):
+                lam = self._inverse(u_next)
+                u_next, common_next = self._solve(right_p, right_n, lam, vos)
 
-        x_next = self.gain * x_next
+        u_next = self.gain * u_next
         if self.noise:
-            x_next = x_next + rng.normal(0.0, self.noise / self.mapping.vr, np.shape(x_next))
+            u_next = u_next + rng.normal(0.0, self.noise / self.mapping.vr, np.shape(u_next))
         limit = self.mapping.output_limit(self.output_range)
-        return np.clip(x_next, -limit, limit), common_next
+        return np.clip(u_next, -limit, limit), common_next, lam
 
-    def _decide(self, x, theta, rng):
-        level = theta + self.threshold_offset / self.mapping.vr
+    def _decide(self, u, theta, rng):
+        level = theta - MIDDLE + self.threshold_offset / self.mapping.vr
         if self.comparator_noise:
-            level = level + rng.normal(0.0, self.comparator_noise / self.mapping.vr, np.shape(x))
-        return (x >= level).astype(np.int8)
+            level = level + rng.normal(0.0, self.comparator_noise / self.mapping.vr, np.shape(u))
+        return (u >= level).astype(np.int8)
 
     def trajectory(self, inputs, theta, length=LENGTH, allowed=None, start=None):
         """Bits and states of a conversion, each of shape (length,) + shape of inputs.
 
-        states[n] is x(n), the value that bit n was decided on, and x(0) comes from the
-        sample transfer. With start given (an array of x(0)) the sample transfer is
+        states[n] is x(n) = 3/2 + u(n), the value that bit n was decided on, and x(0) comes
+        from the sample transfer. With start given (an array of x(0)) the sample transfer is
         skipped and the map runs free from there, as the chaos generator does.
         """
         length = check_length(length)
@@ -394,16 +479,19 @@ class Converter:
         rng = np.random.default_rng(self.seed)
         x_in = np.asarray(inputs, dtype=float)
         if start is None:
-            x, common = self._transfer(np.zeros_like(x_in), np.zeros_like(x_in), 0, True, x_in, rng)
+            u, common, lam = self._transfer(np.zeros_like(x_in), np.zeros_like(x_in), 0, True, x_in, rng, 0.0)
+            offset, slope = self.sample_error
+            u = u + offset + slope * x_in
         else:
-            x, common = np.asarray(start, dtype=float) + 0 * x_in, np.zeros_like(x_in)
-        bits = np.empty((length,) + x.shape, dtype=np.int8)
-        states = np.empty((length,) + x.shape)
+            u = np.asarray(start, dtype=float) - MIDDLE + 0 * x_in
+            common, lam = np.zeros_like(x_in), self._inverse(u)
+        bits = np.empty((length,) + u.shape, dtype=np.int8)
+        states = np.empty((length,) + u.shape)
         for n in range(length):
-            states[n] = x
-            bits[n] = self._decide(x, theta, rng)
+            states[n] = MIDDLE + u
+            bits[n] = self._decide(u, theta, rng)
             if n + 1 < length:
-                x, common = self._transfer(x, common, bits[n], False, None, rng)
+                u, common, lam = self._transfer(u, common, bits[n], False, None, rng, lam)
         return bits, states
 
     def convert(self, inputs, theta, length=LENGTH, allowed=None):
@@ -426,6 +514,7 @@ class VoltState:
     sum_p: float
     sum_n: float
     cm_charge: float
+    delivered: dict = field(default_factory=dict)
 
     @property
     def vod(self):
@@ -448,8 +537,9 @@ def run_volts(ain, theta, length=LENGTH, ratios=None, mapping=Mapping(), open_lo
     capacitor's right plate), the OTA's differential gain with its input offset, and an
     ideal common-mode feedback that holds the output common mode at VCM. Ci starts with
     its summing plate at VSUM and its output plate at VCM, as its reset in the sampling
-    clock leaves it. Returns (bits, states), where states[n] is the VoltState that bit n
-    was decided on.
+    clock leaves it. Each left plate moves from its level in phiB (phiC for the sample) to
+    its level in phiA, as Mapping gives them. Returns (bits, states), where states[n] is the
+    VoltState that bit n was decided on.
     """
     length = check_length(length)
     theta = check_theta(theta, allowed or thresholds(BETA, S))
@@ -465,6 +555,9 @@ def run_volts(ain, theta, length=LENGTH, ratios=None, mapping=Mapping(), open_lo
         sampling = n == 0
         levels = {(group, half): mapping.left_plate(group, half, bit, sampling, ain, outputs)
                   for group in GROUPS for half in HALVES}
+        transfer = {(group, half): mapping.transfer_plate(group, half) for group in GROUPS for half in HALVES}
+        swing = {key: ratios[key[1]]["ci"] * ratios[key[1]][key[0]] * (levels[key] - transfer[key])
+                 for key in levels}
 
         # unknowns: out_p, out_n, sum_p, sum_n
         matrix = np.zeros((4, 4))
@@ -474,8 +567,7 @@ def run_volts(ain, theta, length=LENGTH, ratios=None, mapping=Mapping(), open_lo
             total = sum(ci * ratios[half][group] for group in GROUPS)
             matrix[row, row] = -ci
             matrix[row, 2 + row] = ci + total
-            rhs[row] = charge[half] + total * mapping.vcm + sum(
-                ci * ratios[half][group] * (mapping.vsum - levels[group, half]) for group in GROUPS)
+            rhs[row] = charge[half] + total * mapping.vsum - sum(swing[group, half] for group in GROUPS)
         matrix[2] = [inverse_gain, -inverse_gain, 1.0, -1.0]
         rhs[2] = ota_offset
         matrix[3] = [1.0, 1.0, 0.0, 0.0]
@@ -484,9 +576,11 @@ def run_volts(ain, theta, length=LENGTH, ratios=None, mapping=Mapping(), open_lo
 
         charge = {"P": ratios["P"]["ci"] * (sum_p - out_p), "N": ratios["N"]["ci"] * (sum_n - out_n)}
         outputs = (out_p, out_n)
-        cm_charge = sum(ratios[half]["ci"] * ratios[half][group] * (levels[group, half] - mapping.vcm)
-                        for group in GROUPS for half in HALVES)
-        state = VoltState(out_p, out_n, sum_p, sum_n, cm_charge)
+        # the halves' swings against each other drive Vod, their sum the summing nodes' common mode
+        ci_mean = (ratios["P"]["ci"] + ratios["N"]["ci"]) / 2
+        delivered = {group: (swing[group, "P"] - swing[group, "N"]) / (ci_mean * mapping.vr) for group in GROUPS}
+        cm_charge = sum(swing.values())
+        state = VoltState(out_p, out_n, sum_p, sum_n, cm_charge, delivered)
         bit = int(state.vod >= vthp - vthn)
         bits.append(bit)
         states.append(state)

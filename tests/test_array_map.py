@@ -3,7 +3,10 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from sugarcells import integrator
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("array_map", ROOT / "benches" / "array_map.py")
@@ -46,23 +49,81 @@ def figures(text):
     return values
 
 
+def sample_errors(text):
+    """{input: error of x(0)} from the lines "input X: x(0) is ..., error E, bits ..."."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("input "):
+            head, rest = line.split(": ", 1)
+            found[float(head.split()[1])] = float(rest.split("error ")[1].split(",")[0])
+    return found
+
+
 def test_ideal_array_fits_the_map_by_hand(tmp_path, capsys):
     assert array_map.main(stand_in(tmp_path)) == 0
-    values = figures(capsys.readouterr().out)
-    # gain 1e6 and f = 3/29: g = 1 / (1 + 29/3e6), B = g (5/3 - 1e-6), terms 3 g and 2 g
+    output = capsys.readouterr().out
+    values = figures(output)
+    # gain 1e6 and f = 3/29: g = 1 / (1 + 29/3e6), B = g (5/3 - 1e-6), terms +g and -g
     g = 1 / (1 + 29 / 3e6)
     assert values["beta_eff"] == pytest.approx(g * (5 / 3 - 1e-6), abs=2e-6)
-    assert values["term_cf1"] == pytest.approx(3 * g, abs=2e-6)
-    assert values["term_cf0"] == pytest.approx(2 * g, abs=2e-6)
+    assert values["term_high"] == pytest.approx(g, abs=2e-6)
+    assert values["term_low"] == pytest.approx(-g, abs=2e-6)
     assert values["bit_errors"] == 0 and values["ideal_map_bit_errors"] == 0
     # every plate is switched between driven nodes, so 10 fF of stray moves nothing
     assert values["stray_beta_shift"] < 1e-5
     assert values["stray_term_shift"] < 1e-5
-    assert abs(values["sample_offset"]) < 1e-4
+    # u(0) = g (x - 3/2), so x(0) errs by (g - 1)(x - 3/2): 1.45e-5 at x = 0, nothing at x = 3/2
+    errors = sample_errors(output)
+    assert sorted(errors) == sorted(array_map.INPUTS)
+    ties = [line for line in output.splitlines() if line.endswith("on the threshold")]
+    assert len(ties) == 1 and ties[0].startswith("input 1.5:")
+    for x, error in errors.items():
+        assert error == pytest.approx((g - 1) * (x - 1.5), abs=1e-7)
+    mean = sum(array_map.INPUTS) / len(array_map.INPUTS)
+    assert values["sample_offset"] == pytest.approx((g - 1) * (mean - 1.5), abs=1e-7)
+
+
+# every left plate's node in the sampling clock, on late phiB for b = 0 and b = 1, and on phiA,
+# as the centred table gives them, written out here and not taken from the model
+TABLE = {
+    ("ck", "p"): ("vcm", "out_n", "out_n", "vcm"),
+    ("ck", "n"): ("vcm", "out_p", "out_p", "vcm"),
+    ("cf0", "p"): ("vcm", "vcm", "vrefp", "vrefn"),
+    ("cf0", "n"): ("vcm", "vcm", "vrefn", "vrefp"),
+    ("cf1", "p"): ("vrefn", "vrefn", "vrefn", "vcm"),
+    ("cf1", "n"): ("vrefp", "vrefp", "vrefp", "vcm"),
+    ("cs", "p"): ("ain", "vcm", "vcm", "vcm"),
+    ("cs", "n"): ("vcm", "vcm", "vcm", "vcm"),
+}
+
+
+def test_switches_follow_the_table():
+    phases = {"phic": 0, "zero": 1, "one": 2, "late": (1, 2), "phia": 3}
+    for half in integrator.HALVES:
+        lines = integrator.half_switches(half, array_map.MAPPING)
+        sums = {line.split()[1]: line.split(" = ")[1] for line in lines if line.startswith("b")}
+        for group in integrator.GROUPS:
+            seen = [None] * 4
+            for line in lines:
+                name, plate, node, control = line.split()[:4]
+                if not name.startswith("s") or plate != f"{group}_{half}_bot":
+                    continue
+                used = [part[2:-1] for part in sums[control].split(" + ")] if control in sums else [control]
+                for phase in used:
+                    for index in np.atleast_1d(phases[phase]):
+                        assert seen[index] is None, (group, half, phase)
+                        seen[index] = node
+            assert tuple(seen) == TABLE[group, half], (group, half)
+
+
+def test_fit_refuses_runs_of_one_bit():
+    states = np.array([0.1, -0.2, 0.3, -0.4])
+    with pytest.raises(array_map.BenchError, match="both bits"):
+        array_map.fit([(states, np.ones(4, dtype=np.int8))])
 
 
 def test_reset_leaves_no_step_whatever_the_summing_level(tmp_path, capsys):
-    # Ci leaves the sampling clock holding its charge at x = 0, so the summing nodes take
+    # Ci leaves the sampling clock holding its charge at u = 0, so the summing nodes take
     # no common-mode step of Ci (VCM - VSUM) on the first transfer, and halves that differ
     # (50 fF more on every top plate of P) give the same offset at either summing level.
     # What offset is left comes from the single-ended sample's own common mode.
@@ -108,4 +169,13 @@ def test_undecided_bit_fails(tmp_path):
         rows.append(f"{step * 1e-9:.3e} 1.0 0.8 0.5")
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(array_map.BenchError, match="undecided"):
+        array_map.sample(path)
+
+
+@pytest.mark.parametrize("text", [None, "time p n bit\n", "time p n\n1 2 3\n", "time p n bit\n1 2 nan 0\n"])
+def test_missing_or_garbled_waveform_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(array_map.BenchError):
         array_map.sample(path)

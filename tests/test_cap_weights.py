@@ -7,6 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from studies.budget.design import edge_margins
+from sugarcells.model import Converter
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cap_weights.sp"
 
@@ -54,6 +57,19 @@ def simulate(tmp_path, cells):
     return figures, pairs, output
 
 
+def edges(own):
+    """(edge_top, edge_bottom) of the centred map with both halves summed, Cs of P alone in the sample."""
+    ci = own["ci_p"] + own["ci_n"]
+    radix = (own["ck_p"] + own["ck_n"]) / ci - 1
+    cf0 = (own["cf0_p"] + own["cf0_n"]) / ci
+    cf1 = (own["cf1_p"] + own["cf1_n"]) / ci
+    low, high = cf0 - cf1, 2 * cf0 - cf1
+    weight = 2 * own["cs_p"] / ci
+    cycle_bottom = (radix * low - high) / (radix ** 2 - 1)
+    cycle_top = (radix * high - low) / (radix ** 2 - 1)
+    return cycle_top - (2.5 * weight + low), (-0.5 * weight + low) - cycle_bottom
+
+
 def expected(own=OWN, couplings=COUPLINGS):
     """Every figure of the deck and the two named pairs, from the capacitors alone."""
     on_net = {net: 20 + index for index, net in enumerate(NETS)}
@@ -75,8 +91,8 @@ def expected(own=OWN, couplings=COUPLINGS):
         return own[f"{group}_p"] + own[f"{group}_n"]
 
     figures["beta"] = both("ck") / both("ci") - 1
-    figures["edge_gain"] = 3 * both("cs") / both("cf1")
-    figures["edge_top"] = (both("cf0") + both("cf1")) / both("cf1") - figures["beta"]
+    figures["edge_top"], figures["edge_bottom"] = edges(own)
+    figures["edge_gain"] = 2 * own["cs_p"] / (both("cf1") - both("cf0"))
 
     ordered = sorted(couplings.items(), key=lambda item: -item[1])
     largest = ordered[0]
@@ -112,7 +128,7 @@ def test_greatest_coupling_is_named(tmp_path, changes):
         assert figures[name] == pytest.approx(wanted[name], rel=5e-6)
 
 
-# Ck of P one unit too large moves beta, beta_p and edge_top, and nothing of N
+# Ck of P one unit too large moves beta, beta_p and both edges, and nothing of N
 def test_extra_unit_of_ck(tmp_path):
     own = OWN | {"ck_p": OWN["ck_p"] + 100}
     figures, _, _ = simulate(tmp_path, netlist(own=own))
@@ -121,7 +137,77 @@ def test_extra_unit_of_ck(tmp_path):
     assert figures["beta_p"] == pytest.approx(wanted["beta_p"], rel=5e-6)
     assert figures["beta_n"] == pytest.approx(base["beta_n"], rel=5e-6)
     assert figures["beta"] - base["beta"] == pytest.approx(100 / (OWN["ci_p"] + OWN["ci_n"]), rel=1e-4)
-    assert figures["edge_top"] == pytest.approx(wanted["edge_top"], rel=1e-5)
+    for name in ("edge_top", "edge_bottom"):
+        assert figures[name] == pytest.approx(wanted[name], rel=1e-5)
+        assert figures[name] < base[name] - 0.1
+
+
+# Exact unit counts of 100 fF with one group changed, by hand:
+#   nominal: low = -1, high = 1, B = 5/3, the two-cycle at -+1.5 and the images at -+1.5
+#   Cs_P 1 % high: cs = 1.01, images at 2.5 cs - 1 = 1.525 and -0.5 cs - 1 = -1.505,
+#     edge_gain 606/600 = 1.01
+#   Cs_N 1 % high: nothing moves
+#   Ck_P 8 fF high: B = 1608/600 - 1 = 1.68, the two-cycle at -+1/(B - 1) = -+1.4705882
+#   Cf1_P and Cf1_N 1 % high: low = -1.03, high = 0.97, the two-cycle at
+#     (B high - low)/(B^2 - 1) = 1.48875 and (B low - high)/(B^2 - 1) = -1.51125, the images
+#     at 1.47 and -1.53, and edge_gain 600/(1818 - 1200) = 0.9708738
+EXACT = {"ci_p": 300, "ci_n": 300, "ck_p": 800, "ck_n": 800, "cf0_p": 600, "cf0_n": 600,
+         "cf1_p": 900, "cf1_n": 900, "cs_p": 300, "cs_n": 300}
+
+
+@pytest.mark.parametrize("changes, top, bottom, gain", [
+    ({}, 0.0, 0.0, 1.0),
+    ({"cs_p": 303}, -0.025, -0.005, 1.01),
+    ({"cs_n": 303}, 0.0, 0.0, 1.0),
+    ({"ck_p": 808}, -0.0294118, -0.0294118, 1.0),
+    ({"cf1_p": 909, "cf1_n": 909}, 0.01875, -0.01875, 0.9708738),
+])
+def test_edges_by_hand(tmp_path, changes, top, bottom, gain):
+    figures, _, output = simulate(tmp_path, netlist(own=EXACT | changes, couplings={}))
+    assert figures["edge_top"] == pytest.approx(top, abs=1e-6), output
+    assert figures["edge_bottom"] == pytest.approx(bottom, abs=1e-6)
+    assert figures["edge_gain"] == pytest.approx(gain, abs=1e-6)
+
+
+def model_margins(own):
+    """edge_margins of the error budget on a converter with the made-up array's ratios in each half."""
+    ratios = {half.upper(): {"ci": own[f"ci_{half}"],
+                             **{group: own[f"{group}_{half}"] / own[f"ci_{half}"]
+                                for group in ("ck", "cf0", "cf1", "cs")}}
+              for half in ("p", "n")}
+    return edge_margins(Converter(ratios=ratios))
+
+
+def total(own, half):
+    return sum(own[f"{group}_{half}"] for group in ("ci", "ck", "cf0", "cf1", "cs"))
+
+
+# The made-up array's halves differ by up to 0.5 %. The deck sums them as the differential
+# integrator does, and the model solves each half's charge on its own, which agrees to first
+# order in the mismatch as long as both summing nodes carry the same capacitance.
+def test_edges_against_the_model_with_balanced_halves(tmp_path):
+    own = OWN | {"cs_n": OWN["cs_n"] + total(OWN, "p") - total(OWN, "n")}
+    figures, _, _ = simulate(tmp_path, netlist(own=own))
+    top, bottom = model_margins(own)
+    assert min(abs(top), abs(bottom)) > 5e-3
+    assert figures["edge_top"] == pytest.approx(top, abs=3e-5)
+    assert figures["edge_bottom"] == pytest.approx(bottom, abs=3e-5)
+
+
+# When the summing nodes carry different totals, the common-mode step of Cs of P on phiT
+# reaches u(0) in the model, d cs (x - 1/2) lower with d = (A_P - A_N)/(A_P + A_N). That term is
+# the sample's error line, which array_map measures on the extracted array, and the deck
+# leaves it out. Both signs of A_P - A_N are taken.
+@pytest.mark.parametrize("changes", [{}, {"cs_n": OWN["cs_n"] + 20.0}])
+def test_edges_against_the_model_with_unequal_halves(tmp_path, changes):
+    own = OWN | changes
+    figures, _, _ = simulate(tmp_path, netlist(own=own))
+    top, bottom = model_margins(own)
+    leak = (total(own, "p") - total(own, "n")) / (total(own, "p") + total(own, "n"))
+    weight = 2 * own["cs_p"] / (own["ci_p"] + own["ci_n"])
+    assert abs(leak * weight) > 1e-3
+    assert figures["edge_top"] + 2.5 * leak * weight == pytest.approx(top, abs=3e-5)
+    assert figures["edge_bottom"] + 0.5 * leak * weight == pytest.approx(bottom, abs=3e-5)
 
 
 # the single-ended array has 11 ports, and the deck must not print a figure for it

@@ -5,8 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from studies.budget.cases import (CASES, COLUMNS, ENDS, SWING, TABLE1, pick_hardest, read_cases,
-                                  wake_faults)
+from studies.budget.cases import (CALIBRATION_LENGTH, CASES, COLUMNS, ENDS, OPENING, SWING, TABLE1, estimator_input,
+                                  grid_index, opening, opening_faults, pick_hardest, read_cases, wake_faults)
 from sugarcells.model import LENGTH, THETAS, decode_eq6, encode
 
 LISTS = (CASES / "convert.csv", CASES / "convert_all.csv")
@@ -56,13 +56,30 @@ def test_ends_and_table1_at_every_theta(rows):
             assert "table1" in roles[value]
 
 
-def test_every_theta_lists_the_same_inputs_hardest_first(rows):
+def test_every_theta_lists_the_same_inputs_opening_then_hardest(rows):
     orders = [[row["input"] for row in rows if row["theta"] == theta] for theta in THETAS]
     assert orders[0] == orders[1] == orders[2]
     worst = {value: max(row["budget_error"] for row in group) for value, group in by_input(rows).items()}
-    hardest = [value for value in orders[0] if "hardest" in by_input(rows)[value][0]["roles"]]
-    assert orders[0][:len(hardest)] == hardest
-    assert worst[hardest[0]] == max(worst[value] for value in hardest)
+    rest = orders[0][OPENING:]
+    hardest = [value for value in rest if "hardest" in by_input(rows)[value][0]["roles"]]
+    assert rest[:len(hardest)] == hardest
+    assert [worst[value] for value in hardest] == sorted((worst[value] for value in hardest), reverse=True)
+
+
+def test_lists_open_with_full_swing_wake_inputs_at_both_ends(rows):
+    assert opening_faults(rows) == []
+    first, second, third = [row["input"] for row in rows if row["theta"] == THETAS[0]][:OPENING]
+    assert SWING[0][0] <= min(first, second) <= SWING[0][1]
+    assert SWING[1][0] <= max(first, second) <= SWING[1][1]
+    assert third in TABLE1
+
+
+def test_both_lists_open_alike_and_name_the_estimator_bits():
+    openings = [[row["input"] for row in read_cases(path)][:OPENING] for path in LISTS]
+    assert openings[0] == openings[1]
+    assert CALIBRATION_LENGTH == 20
+    for path in LISTS:
+        assert f"({CALIBRATION_LENGTH} bits)" in path.read_text()
 
 
 def test_short_list_is_inside_the_long_one():
@@ -117,6 +134,49 @@ def test_a_slope_beside_a_peak_is_not_picked():
     inputs = np.linspace(0.0, 1.0, 1001)
     errors = 1.0 - np.abs(inputs - 0.3)
     assert pick_hardest(inputs, errors, 2) == [300]
+
+
+def opening_rows(first, second, third=0.8, wake=(True, True), thetas=THETAS):
+    """Made-up rows of a list that opens with first, second and third at every theta, then x = 1.5."""
+    rows = []
+    for theta in thetas:
+        for value, woken, roles in ((first, wake[0], ["hardest"]), (second, wake[1], ["swing"]),
+                                    (third, False, ["table1"] if third in TABLE1 else ["hardest"]),
+                                    (1.5, False, ["hardest"])):
+            rows.append({"theta": theta, "input": value, "wake": woken, "roles": roles})
+    return rows
+
+
+def test_opening_rule_limits():
+    assert opening_faults(opening_rows(2.9, 0.3)) == []
+    assert any("outside the full-swing" in fault for fault in opening_faults(opening_rows(2.9, 0.3001)))
+    assert opening_faults(opening_rows(2.7, 0.1)) == []
+    assert any("outside the full-swing" in fault for fault in opening_faults(opening_rows(2.6999, 0.1)))
+    assert any("not a wake input" in fault for fault in opening_faults(opening_rows(2.9, 0.1, wake=(True, False))))
+    assert any("at one end" in fault for fault in opening_faults(opening_rows(2.9, 2.8)))
+    assert any("not one of Table 1" in fault for fault in opening_faults(opening_rows(2.9, 0.1, third=0.81)))
+
+    shifted = opening_rows(2.9, 0.1)
+    shifted[4]["input"] = 0.2
+    assert any("different inputs" in fault for fault in opening_faults(shifted))
+    assert any("thresholds" in fault for fault in opening_faults(opening_rows(2.9, 0.1, thetas=THETAS[:2])))
+    short = [row for row in opening_rows(2.9, 0.1) if row["input"] in (2.9, 0.1)]
+    assert any("fewer than 3" in fault for fault in opening_faults(short))
+
+
+@pytest.mark.parametrize("top, bottom", [(0.6, 0.4), (0.4, 0.6)])
+def test_opening_takes_the_harder_end_first(top, bottom):
+    grid = np.linspace(0.0, 3.0, 30001)
+    worst = np.zeros_like(grid)
+    worst[grid_index(2.9)], worst[grid_index(0.1)], worst[grid_index(2.8)] = top, bottom, top - 0.01
+    picked = opening([0.1, 2.8, 2.9, 1.5], worst)
+    assert picked == ([2.9, 0.1] if top > bottom else [0.1, 2.9])
+
+
+@pytest.mark.parametrize("costs", [(3e-4, 1e-4, 2e-4), (1e-4, 3e-4, 2e-4)])
+def test_estimator_input_is_the_least_error_either_way(costs):
+    cost = dict(zip(TABLE1, costs))
+    assert estimator_input(TABLE1, cost.get) == TABLE1[costs.index(min(costs))]
 
 
 # broken lists

@@ -12,7 +12,10 @@ spec = importlib.util.spec_from_file_location("mc_report", ROOT / "scripts" / "m
 mc_report = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(mc_report)
 
-CENTRES = {"beta": 5 / 3, "beta_p": 5 / 3, "beta_n": 5 / 3, "edge_gain": 1.0, "edge_top": 0.0}
+CENTRES = {"beta": 5 / 3, "beta_p": 5 / 3, "beta_n": 5 / 3, "edge_gain": 1.0, "edge_top": 0.0, "edge_bottom": 0.0}
+
+# 3 sigma of 2 Cs_P/(Cf1 - Cf0) by the kit's MIM model, widened for a 30-sample estimate
+GAIN_BAND = 3 * 4.7e-3 / 8.15 * math.sqrt(1 / 3 + 30 / 36) * (1 + 3 / math.sqrt(58))
 
 
 def write_samples(tmp_path, samples, seeds=None):
@@ -45,13 +48,12 @@ def result_of(output, figure):
 
 def test_rows_come_from_the_configuration():
     rows = mc_report.sample_rows()
-    assert sorted(rows) == ["beta", "edge_gain", "edge_top"]
+    assert sorted(rows) == ["beta", "edge_bottom", "edge_gain", "edge_top"]
     assert rows["beta"]["name"] == "beta_mismatch"
-    assert (rows["edge_top"]["min"], rows["edge_top"]["max"]) == (-0.00225, 0.00225)
-    sigma = 4.7e-3 / 8.15 * math.sqrt(1 / 6 + 1 / 18)
-    band = 3 * sigma * (1 + 3 / math.sqrt(58))
-    assert rows["edge_gain"]["min"] == pytest.approx(1 - band, abs=1e-7)
-    assert rows["edge_gain"]["max"] == pytest.approx(1 + band, abs=1e-7)
+    assert (rows["edge_top"]["min"], rows["edge_top"]["max"]) == (-0.00559, 0.00559)
+    assert (rows["edge_bottom"]["min"], rows["edge_bottom"]["max"]) == (-0.00519, 0.00519)
+    assert rows["edge_gain"]["min"] == pytest.approx(1 - GAIN_BAND, abs=1e-7)
+    assert rows["edge_gain"]["max"] == pytest.approx(1 + GAIN_BAND, abs=1e-7)
 
 
 def test_summary_by_hand():
@@ -75,29 +77,42 @@ def test_report_of_samples(capsys, tmp_path):
     assert output == (tmp_path / "report.md").read_text()
     assert "for 2 mismatch samples, with the seeds 1 to 2" in output
     assert "`make mc SAMPLES=2`" in output
-    assert [result_of(output, name) for name in CENTRES] == ["inside", "not judged", "not judged", "inside", "inside"]
+    assert [result_of(output, name) for name in CENTRES] == ["inside", "not judged", "not judged", "inside", "inside",
+                                                             "inside"]
 
 
-# mean + 3 sigma or mean - 3 sigma just inside and just past the 0.00225 of edge_top
-@pytest.mark.parametrize("mean, spread, result, status", [
-    (0.0010, 0.00125 * (1 - 1e-4), "inside", 0),
-    (0.0010, 0.00125 * (1 + 1e-4), "outside", 1),
-    (-0.0010, 0.00125 * (1 - 1e-4), "inside", 0),
-    (-0.0010, 0.00125 * (1 + 1e-4), "outside", 1),
+# mean + 3 sigma or mean - 3 sigma just inside and just past each edge row, 0.00559 at the top
+# and 0.00519 at the bottom
+@pytest.mark.parametrize("figure, limit", [("edge_top", 0.00559), ("edge_bottom", 0.00519)])
+@pytest.mark.parametrize("mean, factor, result, status", [
+    (0.0010, 1 - 1e-4, "inside", 0),
+    (0.0010, 1 + 1e-4, "outside", 1),
+    (-0.0010, 1 - 1e-4, "inside", 0),
+    (-0.0010, 1 + 1e-4, "outside", 1),
 ])
-def test_edge_top_limits(capsys, tmp_path, mean, spread, result, status):
+def test_edge_limits(capsys, tmp_path, figure, limit, mean, factor, result, status):
     # two samples at mean ± a have sigma = a sqrt(2) over n - 1
-    offset = spread / 3 / math.sqrt(2)
+    offset = (limit - abs(mean)) * factor / 3 / math.sqrt(2)
     samples = pair()
-    samples[0]["edge_top"], samples[1]["edge_top"] = mean + offset, mean - offset
+    samples[0][figure], samples[1][figure] = mean + offset, mean - offset
     assert run(write_samples(tmp_path, samples), tmp_path) == status
-    assert result_of(capsys.readouterr().out, "edge_top") == result
+    assert result_of(capsys.readouterr().out, figure) == result
+
+
+# one edge inside and the other just past its limit, in both orders
+@pytest.mark.parametrize("outside", ["edge_top", "edge_bottom"])
+def test_either_edge_fails(capsys, tmp_path, outside):
+    limit = {"edge_top": 0.00559, "edge_bottom": 0.00519}[outside]
+    samples = pair(**{outside: limit * (1 + 1e-3) / 3 / math.sqrt(2)})
+    assert run(write_samples(tmp_path, samples), tmp_path) == 1
+    output = capsys.readouterr().out
+    inside = "edge_bottom" if outside == "edge_top" else "edge_top"
+    assert (result_of(output, outside), result_of(output, inside)) == ("outside", "inside")
 
 
 @pytest.mark.parametrize("factor, result", [(1 - 1e-3, "inside"), (1 + 1e-3, "outside")])
 def test_edge_gain_limit(capsys, tmp_path, factor, result):
-    band = 3 * 4.7e-3 / 8.15 * math.sqrt(1 / 6 + 1 / 18) * (1 + 3 / math.sqrt(58))
-    samples = pair(edge_gain=band * factor / 3 / math.sqrt(2))
+    samples = pair(edge_gain=GAIN_BAND * factor / 3 / math.sqrt(2))
     run(write_samples(tmp_path, samples), tmp_path)
     assert result_of(capsys.readouterr().out, "edge_gain") == result
 
@@ -113,6 +128,9 @@ def test_seeds_as_the_decks_give_them(capsys, tmp_path):
     (lambda folder: folder.joinpath("run.log").unlink(), "run.log: file not found"),
     (lambda folder: folder.joinpath("run.sp").write_text(".temp 27\n"), "run.sp: no single .option seed line"),
     (lambda folder: folder.joinpath("run.log").write_text("beta = 1.6667\n"), 'no line "beta_p = NUMBER"'),
+    (lambda folder: folder.joinpath("run.log").write_text(
+        "\n".join(line for line in folder.joinpath("run.log").read_text().splitlines()
+                  if not line.startswith("edge_bottom"))), 'no line "edge_bottom = NUMBER"'),
     (lambda folder: folder.joinpath("run.log").write_text(
         folder.joinpath("run.log").read_text().replace("edge_gain = ", "edge_gain = 1.0e+ ")),
      "edge_gain: '1.0e+ 0.9999' is not a finite number"),

@@ -18,70 +18,95 @@ ROOT = Path(__file__).resolve().parents[1]
 OTA = ROOT / "tests" / "cases" / "ota_hand_params.toml"
 ARRAY = ROOT / "cells" / "cap_array.toml"
 
-# What benches/ota_dc.py printed for the schematic of tests/cases/ota_hand_params.toml, all of it at tt and the
-# lines before the operating point at ss_cold and ff_hot.
+# What benches/ota_dc.py printed for the schematic of tests/cases/ota_hand_params.toml on the working tree
+# with the centred mapping after 239408c, with the headers of that tree's signoff run: all of it at tt,
+# and the lines before the operating point at ss_cold and ff_hot.
 DC_TT = """\
 gain at Vod -0.60 V: 67.43 dB
 gain at Vod -0.30 V: 72.46 dB
+gain at Vod -0.15 V: 73.13 dB
 gain at Vod +0.00 V: 73.34 dB
-gain at Vod +0.30 V: 72.54 dB
-gain at Vod +0.60 V: 67.65 dB
-gain_db = 67.431
-gain_db_max = 73.339
-gain_spread = 2.098e-04
+gain at Vod +0.15 V: 73.17 dB
+gain at Vod +0.30 V: 72.55 dB
+gain at Vod +0.60 V: 67.69 dB
+gain_db = 72.460
+gain_db_max = 73.344
+gain_spread = 2.304e-05
+gain_db_beyond = 67.431
 current_ua = 94.388
 current_vdd_ua = 89.888
 current_ibias_ua = 4.500
-powerdown_current_ua = 0.00006
-powerdown_vdd_ua = 0.00004
+powerdown_current_ua = 0.00005
+powerdown_vdd_ua = 0.00003
 powerdown_ibias_ua = 0.00002
+powerdown_vcm_ua = 0.00001
 op_input_gm = 7.75509e-04
-op_input_gds = 2.06991e-05
+op_input_gds = 2.06988e-05
 op_input_gmbs = 1.66114e-04
 op_input_id = 3.82960e-05
-op_cascode_n_gm = 6.72103e-04
-op_cascode_n_gds = 5.75658e-06
-op_cascode_n_gmbs = 1.26696e-04
+op_cascode_n_gm = 6.72108e-04
+op_cascode_n_gds = 5.75290e-06
+op_cascode_n_gmbs = 1.26697e-04
 op_cascode_n_id = 3.82960e-05
-op_cascode_p_gm = 3.74271e-04
-op_cascode_p_gds = 1.92602e-06
-op_cascode_p_gmbs = 8.13611e-05
+op_cascode_p_gm = 3.74266e-04
+op_cascode_p_gds = 1.92793e-06
+op_cascode_p_gmbs = 8.13601e-05
 op_cascode_p_id = 3.82960e-05
 op_load_gm = 3.84811e-04
-op_load_gds = 4.25075e-06
+op_load_gds = 4.25081e-06
 op_load_gmbs = 9.76486e-05
 op_load_id = 3.82960e-05
 """
 DC_SS_COLD = """\
+gain at Vod -0.60 V: 64.62 dB
+gain at Vod -0.30 V: 73.49 dB
+gain at Vod -0.15 V: 74.21 dB
 gain at Vod +0.00 V: 74.41 dB
-gain_db = 63.682
-gain_db_max = 74.408
-gain_spread = 4.641e-04
-current_ua = 89.072
-current_vdd_ua = 84.572
+gain at Vod +0.15 V: 74.21 dB
+gain at Vod +0.30 V: 73.49 dB
+gain at Vod +0.60 V: 64.10 dB
+gain_db = 73.486
+gain_db_max = 74.407
+gain_spread = 2.130e-05
+gain_db_beyond = 64.100
+current_ua = 89.074
+current_vdd_ua = 84.574
+current_ibias_ua = 4.500
 powerdown_current_ua = 0.00002
+powerdown_vdd_ua = 0.00001
 powerdown_ibias_ua = 0.00000
+powerdown_vcm_ua = 0.00001
 """
 DC_FF_HOT = """\
-gain at Vod +0.00 V: 71.00 dB
-gain_db = 62.166
-gain_db_max = 71.000
-gain_spread = 4.975e-04
+gain at Vod -0.60 V: 62.18 dB
+gain at Vod -0.30 V: 69.77 dB
+gain at Vod -0.15 V: 70.70 dB
+gain at Vod +0.00 V: 71.02 dB
+gain at Vod +0.15 V: 70.85 dB
+gain at Vod +0.30 V: 70.11 dB
+gain at Vod +0.60 V: 63.62 dB
+gain_db = 69.769
+gain_db_max = 71.017
+gain_spread = 4.346e-05
+gain_db_beyond = 62.182
 current_ua = 97.357
 current_vdd_ua = 92.857
-powerdown_current_ua = 0.01090
+current_ibias_ua = 4.500
+powerdown_current_ua = 0.01089
+powerdown_vdd_ua = 0.00546
 powerdown_ibias_ua = 0.00543
+powerdown_vcm_ua = 0.00011
 """
 DC = {"tt": DC_TT, "ss_cold": DC_SS_COLD, "ff_hot": DC_FF_HOT}
 
-# What benches/ota_integrator.py settling printed at tt for the same schematic.
+# What benches/ota_integrator.py settling printed at tt for the same schematic in the same run.
 SETTLING_TT = """\
-x(0) = 0: x(0) 0.000998, x(1) 2.955640 at 10 MHz; x(0) 0.001005, x(1) 2.986589 slow
-x(0) = 1: x(0) 0.987746, x(1) 1.339772 at 10 MHz; x(0) 0.997542, x(1) 1.329249 slow
-settling_error = 1.0366e-02
-settling_error_signed = -1.0366e-02
-settling_error_small = 3.1724e-02
-settling_spread = 4.2090e-02
+x = 0: u(0) -1.494821, u(1) 1.461302 at 10 MHz; u(0) -1.494821, u(1) 1.491066 slow
+x = 1: u(0) -0.498451, u(1) -0.170349 at 10 MHz; u(0) -0.498451, u(1) -0.167298 slow
+settling_error = 9.9682e-03
+settling_error_signed = -9.9682e-03
+settling_error_small = -9.2129e-03
+settling_spread = 7.5537e-04
 """
 
 PORTS = ("CI_P_TOP CI_P_BOT CI_N_TOP CI_N_BOT CK_P_TOP CK_P_BOT CK_N_TOP CK_N_BOT CF0_P_TOP CF0_P_BOT CF0_N_TOP"
@@ -133,10 +158,10 @@ def extracted(stray_p_ff):
 
 
 # The hand gain of DC_TT's operating point:
-#   Rn = (0.672103 + 0.126696) mS / (5.75658 uS * 20.6991 uS) = 7.98799e-4 / 1.19156e-10 = 6.7038 MOhm
-#   Rp = (0.374271 + 0.0813611) mS / (1.92602 uS * 4.25075 uS) = 4.55632e-4 / 8.18703e-12 = 55.653 MOhm
-#   A = 0.775509 mS * 6.7038 * 55.653 / (6.7038 + 55.653) MOhm = 0.775509 mS * 5.98309 MOhm = 4639.9, 73.330 dB
-HAND_GAIN_DB = 73.330
+#   Rn = (0.672108 + 0.126697) mS / (5.75290 uS * 20.6988 uS) = 7.98805e-4 / 1.19078e-10 = 6.7082 MOhm
+#   Rp = (0.374266 + 0.0813601) mS / (1.92793 uS * 4.25081 uS) = 4.55626e-4 / 8.19526e-12 = 55.596 MOhm
+#   A = 0.775509 mS * 6.7082 * 55.596 / (6.7082 + 55.596) MOhm = 0.775509 mS * 5.98598 MOhm = 4642.2, 73.334 dB
+HAND_GAIN_DB = 73.334
 
 # The single-pole estimate at tt, from cells/cap_array.toml, tests/cases/ota_hand_params.toml and DC_TT:
 #   unit = 2.0 fF/um2 * (8 + 0.15) * (8 + 0.15) um2 = 132.845 fF
@@ -170,17 +195,17 @@ HAND_GAIN_DB = 73.330
 #     together 32.510 + 13.125 + 0.401 + 1.610 + 0.814 + 0.624 = 49.084 fF
 #   C_L = 398.535 * (1 - 0.0843434) + 19.845 + 19.845 + 30 + 52.555 + 49.084 = 364.921 + 69.690 + 101.639 = 536.250 fF
 #   tau = 536.250 fF / (0.0843434 * 0.775509 mS) = 536.250 fF / 65.4091 uS = 8.1984 ns
-# SETTLING_TT gives 45 ns / ln(1 / 1.0366e-02) = 45 / 4.56922 = 9.8485 ns, 1.201 times the estimate.
+# SETTLING_TT gives 45 ns / ln(1 / 9.9682e-03) = 45 / 4.60836 = 9.7649 ns, 1.191 times the estimate.
 TAU_ESTIMATE_NS = 8.1984
 
 # The stray on which the ratio of SETTLING_TT's tau to the estimate is r. With R = C_L - Ci (1 - f)
-# = 19.845 + 19.845 + 30 + 52.555 + 49.084 = 171.329 fF, the estimate C_L / (f gm) = 9.8485 ns / r gives
-# f = (Ci + R) / (gm 9.8485 ns / r + Ci), and Ctot + stray = Ci 0.976161 / f:
-#   r = 1.4 * 1.01 = 1.414:  gm tau 5401.41 fF, f = 569.864 / 5799.95 = 0.098253, stray 107.0 fF
-#   r = 1.4 * 0.99 = 1.386:  gm tau 5510.53 fF, f = 0.096439, stray 181.5 fF
-#   r = 1.01 / 1.4 = 0.7214: gm tau 10586.77 fF, f = 0.051875, stray 3646.9 fF
-#   r = 0.99 / 1.4 = 0.7071: gm tau 10800.65 fF, f = 0.050884, stray 3793.0 fF
-# (at exactly 1.4 and 1 / 1.4 the strays are 143.9 and 3719.2 fF).
+# = 19.845 + 19.845 + 30 + 52.555 + 49.084 = 171.329 fF, the estimate C_L / (f gm) = 9.7649 ns / r gives
+# f = (Ci + R) / (gm 9.7649 ns / r + Ci), and Ctot + stray = Ci 0.976161 / f:
+#   r = 1.4 * 1.01 = 1.414:  gm tau 5355.55 fF, f = 569.864 / 5754.08 = 0.099036, stray 75.7 fF
+#   r = 1.4 * 0.99 = 1.386:  gm tau 5463.74 fF, f = 0.097209, stray 149.6 fF
+#   r = 1.01 / 1.4 = 0.7214: gm tau 10496.88 fF, f = 0.052303, stray 3585.6 fF
+#   r = 0.99 / 1.4 = 0.7071: gm tau 10708.93 fF, f = 0.051305, stray 3730.3 fF
+# (at exactly 1.4 and 1 / 1.4 the strays are 112.3 and 3657.2 fF).
 
 
 def replaced(text, name, value):
@@ -321,8 +346,8 @@ def test_hand_gain_agrees():
     values = {name: float(text.split("=")[1]) for text in DC_TT.splitlines() if text.startswith("op_")
               for name in [text.split("=")[0].strip()]}
     rn, rp, gain = ota_hand.hand_gain(values)
-    assert rn == pytest.approx(6.7038e6, rel=1e-4)
-    assert rp == pytest.approx(55.653e6, rel=1e-4)
+    assert rn == pytest.approx(6.7082e6, rel=1e-4)
+    assert rp == pytest.approx(55.596e6, rel=1e-4)
     assert 20 * math.log10(gain) == pytest.approx(HAND_GAIN_DB, abs=1e-3)
 
 
@@ -341,15 +366,15 @@ def test_constants_match_the_bench_and_budget():
     assert f"| greatest OTA gain | ≤ {ota_hand.GAIN_MAX_DB} dB at every corner |" in budget
 
 
-# the logs as the benches printed them: the gain passes, settling is 1.201 times the estimate and passes
+# the logs as the benches printed them: the gain passes, settling is 1.191 times the estimate and passes
 def test_logs_as_printed(capsys, tmp_path):
     assert run(write_spec(tmp_path)) == 0
     output = capsys.readouterr().out
-    assert line(output, "greatest gain_db_max:") == "greatest gain_db_max: 74.408 dB at ss_cold"
+    assert line(output, "greatest gain_db_max:") == "greatest gain_db_max: 74.407 dB at ss_cold"
     assert "ratio 1.001, limits 0.714 to 1.4" in line(output, "hand gain ")
     assert line(output, "summing-node stray ").endswith(
         "half P 760.00 fF, half N 652.00 fF; the larger, 760.00 fF, added to Ctot")
-    assert "ratio 1.201, limits 0.714 to 1.4" in line(output, "estimate ")
+    assert "ratio 1.191, limits 0.714 to 1.4" in line(output, "estimate ")
     assert not line(output, "estimate ").endswith("out of limits")
     assert output.rstrip().endswith("pass")
 
@@ -361,12 +386,12 @@ def test_real_looking_case_passes(capsys, tmp_path):
     assert "out of limits" not in output
     # the power-down current at ff_hot is over the budget's 5.5 nA, which is printed and does not fail
     currents = [text for text in output.splitlines() if "power-down" in text and "ff_hot" in text]
-    assert currents[0].endswith("10.90 nA over")
+    assert currents[0].endswith("10.89 nA over")
     assert output.rstrip().endswith("pass")
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-@pytest.mark.parametrize("value, status", [("77.601", 1), ("77.600", 0), ("77.599", 0)])
+@pytest.mark.parametrize("value, status", [("76.701", 1), ("76.700", 0), ("76.699", 0)])
 def test_gain_max_limit(capsys, tmp_path, corner, value, status):
     dc = {corner: replaced(DC[corner], "gain_db_max", value)}
     assert run(write_spec(tmp_path, dc, settling_at(1.0))) == status
@@ -403,7 +428,7 @@ def test_hand_gain_limits(capsys, tmp_path, ratio, status):
 
 
 # the bench's tau against the estimate, slower and faster, each side of TAU_FACTOR = 1.4 and 1 / 1.4, and
-# the printed logs' tau (1.201 of the estimate, 1.2 here) taken twice and halved
+# the printed logs' tau (1.191 of the estimate, 1.2 here) taken twice and halved
 @pytest.mark.parametrize("ratio, status", [
     (1.4 * 1.01, 1),
     (1.4 * 0.99, 0),
@@ -422,10 +447,10 @@ def test_settling_limits(capsys, tmp_path, ratio, status):
 # the printed logs with a stray just each side of the strays that put the ratio on 1.4 and 1 / 1.4
 # (worked out above TAU_ESTIMATE_NS): more stray, a slower estimate and a smaller ratio
 @pytest.mark.parametrize("stray, ratio, status", [
-    (107.0, 1.414, 1),
-    (181.5, 1.386, 0),
-    (3646.9, 0.721, 0),
-    (3793.0, 0.707, 1),
+    (75.7, 1.414, 1),
+    (149.6, 1.386, 0),
+    (3585.6, 0.721, 0),
+    (3730.3, 0.707, 1),
 ])
 def test_stray_limits(capsys, tmp_path, stray, ratio, status):
     assert run(write_spec(tmp_path, netlist=extracted(stray))) == status
@@ -513,10 +538,10 @@ def test_bad_dc_log_fails(capsys, tmp_path, corner, name, value, message):
 
 @pytest.mark.parametrize("value, message", [
     (None, 'no line "settling_error = NUMBER"'),
-    ("1.0366e-", "settling_error: cannot parse '1.0366e-'"),
+    ("9.9682e-", "settling_error: cannot parse '9.9682e-'"),
     ("0", "settling_error: value 0 is zero"),
     ("1.5", "settling_error: value 1.5 is not below 1"),
-    ("-1.0366e-02", "settling_error: value -1.0366e-02 is negative"),
+    ("-9.9682e-03", "settling_error: value -9.9682e-03 is negative"),
 ])
 def test_bad_settling_log_fails(capsys, tmp_path, value, message):
     assert run(write_spec(tmp_path, settling=replaced(SETTLING_TT, "settling_error", value))) == 1

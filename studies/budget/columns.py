@@ -1,15 +1,18 @@
 """Current, leakage and switch columns of the error budget, and the OTA's gm and settling.
 
-Run from the repository root: .venv/bin/python studies/budget/columns.py
+Run from the repository root: .venv/bin/python studies/budget/columns.py [--side N] [--vr V]
 Device figures are those of doc/studies/device_figures.md (studies/devices/run.py).
 """
 import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from studies.budget.design import DESIGN, UNITS, unit_capacitance  # noqa: E402
+from studies.budget.design import DESIGN, UNITS, edge_margin_spread, unit_capacitance  # noqa: E402
+from sugarcells.model import LENGTH, S, THETAS, Converter  # noqa: E402
 
 VDD = 1.8
 CLOCK = 10e6
@@ -37,6 +40,9 @@ LEAK = {
     "pfet_01v8_lvt L 0.35": 418e-9,
 }
 
+# what ota_dc printed as current_ua (VDD and IBIAS), signoff on the working tree on 239408c
+OTA_MEASURED = {"tt": 92.5e-6, "ss_cold": 87.7e-6, "ff_hot": 94.9e-6}
+
 # gm/Id of nfet_01v8 10/0.5 at 3 uA/um, tt (ss_cold gives 17.5)
 GM_ID = 15.2
 SETTLING = 1e-2
@@ -62,12 +68,12 @@ def switches():
     transfer_budget = 0.25 * tau
     rows = []
     plan = [
-        ("Cf1 left, VREFP or VREFN", "cf1", ("tgate_lvt", 0.8), "sample"),
-        ("Cf0 left, VREFP, VREFN or VCM", "cf0", ("tgate_lvt", 0.9), "sample"),
+        ("Cf1 left, VREFN (P) or VREFP (N)", "cf1", ("tgate_lvt", 0.8), "sample"),
+        ("Cf0 left, VCM or the other reference", "cf0", ("tgate_lvt", 0.9), "sample"),
         ("Ck left, opposite output", "ck", ("tgate_lvt", "swing"), "sample"),
-        ("Cs left, AIN or VREFN", "cs", ("tgate_lvt", "swing"), "sample"),
+        ("Cs left, AIN", "cs", ("tgate_lvt", "swing"), "sample"),
         ("Cf1 left, VCM", "cf1", ("tgate_lvt", 0.9), "transfer"),
-        ("Cf0 left, VCM", "cf0", ("tgate_lvt", 0.9), "transfer"),
+        ("Cf0 left, VREFN (P) or VREFP (N)", "cf0", ("tgate_lvt", 0.8), "transfer"),
         ("Ck left, VCM", "ck", ("tgate_lvt", 0.9), "transfer"),
         ("Cs left, VCM", "cs", ("tgate_lvt", 0.9), "transfer"),
         ("Cf1 right, summing node or VSUM", "cf1", ("nfet_01v8", 0.5), "transfer"),
@@ -93,6 +99,30 @@ def tgate_gate_area(width):
     return width * (0.15 + 0.35)
 
 
+def ones_per_clock():
+    """Largest share over the thetas of the clocks whose Cf0 sampled its b = 1 level.
+
+    A conversion has 14 transfers, phiT at the b = 0 level and one for each of the 13 bits,
+    and the inputs are spread evenly over the domain.
+    """
+    inputs = np.linspace(0.0, S, 3001)
+    return max(Converter().convert(inputs, theta, LENGTH).mean() * LENGTH / (LENGTH + 1) for theta in THETAS)
+
+
+def reference_pin_current(ones=None, vr=None):
+    """Magnitude of VREFP's own mean current, equal to VREFN's by symmetry.
+
+    In every clock Cf1 of N steps from VCM to VREFP on phiB or phiC (Vr/2) and Cf0 of N from
+    its phiB level to VREFP on phiA (Vr/2 from VCM, Vr from VREFN when b = 1), and Cf0 of P
+    steps from VREFN to VREFP on phiB when b = 1. Every step draws charge out of the pin, so
+    nothing cancels: (9/2 + 6/2 + 9 b) units times Vr a clock.
+    """
+    ones = ones_per_clock() if ones is None else ones
+    vr = DESIGN["vr"] if vr is None else vr
+    unit = unit_capacitance()
+    return CLOCK * unit * vr * (UNITS["cf1"] / 2 + UNITS["cf0"] / 2 + 1.5 * UNITS["cf0"] * ones)
+
+
 def currents():
     design = ota()
     switch_rows = switches()
@@ -101,14 +131,13 @@ def currents():
     gate_area *= 1.3
     clocks = CLOCK * VDD * (gate_area * OXIDE + 0.3e-12)
 
-    unit = unit_capacitance()
-    references = 2 * CLOCK * (UNITS["cf1"] + 0.5 * UNITS["cf0"]) * unit * DESIGN["vr"] / 2
     rows = [
         ("OTA, telescopic, tail of both input devices", 2 * design["device_current"]),
         ("OTA bias mirror and its IBIAS pin", 10e-6),
         ("comparator, preamplifier with offset storage and latch", 12e-6),
         ("clock drivers and logic, gates of every switch and 0.3 pF of wiring", clocks),
-        ("VREFP and VREFN pins, Cf1 and Cf0 charge", references),
+        ("VREFP pin, Cf1 and Cf0 charge", reference_pin_current()),
+        ("VREFN pin, the same charge sunk", reference_pin_current()),
         ("VCM and threshold pins", 2e-6),
     ]
     return rows, gate_area
@@ -130,25 +159,39 @@ def leakage():
 
 
 def targets():
-    """Row limits that follow from the design point."""
-    from studies.budget.design import budget_converter, gain_high, ratio_spread
-    low = 0.99 * budget_converter().radix
-    high = budget_converter(open_loop_gain=gain_high()).radix
+    """Row limits that follow from the design point.
+
+    map_beta's low end is the least gain with 1 % of settling, which scales B and both terms by
+    0.99, and its high end the top of the gain window. The terms may stray from there by their
+    own 3 sigma under mismatch.
+    """
+    from studies.budget.design import budget_converter, gain_high, mismatch_spread
+    slow = budget_converter()
+    fast = budget_converter(open_loop_gain=gain_high())
+    low_spread, high_spread = mismatch_spread(lambda converter: converter.reference_terms)
+    top, bottom = edge_margin_spread()
     total = sum(UNITS[name] for name in ("ck", "cf0", "cf1", "cs")) / UNITS["ci"]
     return [
-        ("map_beta, B from", low, ""),
-        ("map_beta, B up to", high, ""),
-        ("Cf1/Ci 3 sigma, as a reference term of 3", 3 * 3 * ratio_spread("cf1"), "units"),
-        ("Cf0/Ci 3 sigma, as a reference term of 2", 2 * 3 * ratio_spread("cf0"), "units"),
+        ("map_beta, B from", 0.99 * slow.radix, ""),
+        ("map_beta, B up to", fast.radix, ""),
+        ("map_beta, term_high from", 0.99 * slow.reference_terms[1] - high_spread, "units"),
+        ("map_beta, term_high up to", fast.reference_terms[1] + high_spread, "units"),
+        ("map_beta, term_low from", fast.reference_terms[0] - low_spread, "units"),
+        ("map_beta, term_low up to", 0.99 * slow.reference_terms[0] + low_spread, "units"),
+        ("3 sigma of term_high and term_low by the unit mismatch", high_spread, f"units, {low_spread:.5f}"),
+        ("map_edges, two-cycle outside the image of x = 3 by", top, "units"),
+        ("map_edges, two-cycle outside the image of x = 0 by", bottom, "units"),
         ("ota_offset, x(0) = (1 + ctot) Vos / Vr", (1 + total) * DESIGN["ota_offset"] / DESIGN["vr"], "units"),
         ("comparator_offset in domain units", DESIGN["comparator_offset"] / DESIGN["vr"], "units"),
     ]
 
 
 def main():
-    # --side N sizes the columns for N um units
+    # --side N sizes the columns for N um units, --vr V for V volts a domain unit
     if "--side" in sys.argv:
         DESIGN["unit_side"] = float(sys.argv[sys.argv.index("--side") + 1])
+    if "--vr" in sys.argv:
+        DESIGN["vr"] = float(sys.argv[sys.argv.index("--vr") + 1])
     design = ota()
     print(f"OTA: f = {design['feedback']:.4f}, load {design['load'] * 1e15:.0f} fF a side, tau {design['tau'] * 1e9:.2f} ns"
           f" for {SETTLING:.0e} in {TRANSFER_TIME * 1e9:.0f} ns, gm {design['gm'] * 1e3:.3f} mS,"
@@ -163,8 +206,13 @@ def main():
     for name, amps in rows:
         total += amps
         print(f"{name:<70} {amps * 1e6:7.1f} uA")
-    print(f"{'total against the 150 uA row':<70} {total * 1e6:7.1f} uA")
-    print(f"(switch gate area {gate_area:.1f} um2)")
+    print(f"{'total by the allowances, against the 150 uA row':<70} {total * 1e6:7.1f} uA")
+    allowance = rows[0][1] + rows[1][1]
+    print(f"(switch gate area {gate_area:.1f} um2, b = 1 in {ones_per_clock():.3f} of the clocks at the worst theta,"
+          f" {reference_pin_current(0.5) * 1e6:.2f} uA a reference pin at one half)")
+    for corner, measured in OTA_MEASURED.items():
+        print(f"{'with the OTA as measured at ' + corner:<70} {(total - allowance + measured) * 1e6:7.1f} uA"
+              f" (OTA {measured * 1e6:.1f} uA against {allowance * 1e6:.1f})")
     print()
     total = 0.0
     for name, width, per_um in leakage():

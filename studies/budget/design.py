@@ -1,7 +1,9 @@
 """Design choices of the error budget, shared by its scripts and the convert cases."""
 import math
 
-from sugarcells.model import Converter, Mapping
+import numpy as np
+
+from sugarcells.model import GROUPS, HALVES, MIDDLE, NOMINAL_RATIOS, S, Converter, Mapping, two_cycle
 
 UNITS = {"ci": 3, "ck": 8, "cf0": 6, "cf1": 9, "cs": 3}
 
@@ -14,9 +16,11 @@ DESIGN = {
     "vr": 0.2,
     "vcm": 0.9,
     "unit_side": 8.0,
-    # open-loop gain at the ends of the output swing, and how much 1/A may fall towards its middle
+    # least open-loop gain, and how much 1/A may change over the domain's range (ota_gain_spread)
     "gain_low": 10 ** (60 / 20),
     "gain_spread": 5e-5,
+    # the integrator's feedback factor with the summing node's extracted stray (doc/ota.md)
+    "feedback_real": 0.086,
     # 3 sigma threshold error of a comparator with offset storage, and of a plain latch
     # with a 4 um2 nfet_01v8 pair (2.05 mV sigma)
     "comparator_offset": 0.3e-3,
@@ -25,6 +29,13 @@ DESIGN = {
     "injection": 100e-18,
     "kickback": 50e-6,
     "mismatch_samples": 200,
+    # error of x(0) against x, offset + slope x in domain units at Vr = 0.2 V: a straight line
+    # through array_map's x(0) at ff_hot, the worst corner, on the extracted array with an ideal
+    # amplifier (signoff on the working tree on 239408c with the centred mapping). It holds the
+    # sample's common-mode step and the array's own ratio errors, and its sign is run both ways.
+    "sample_line": (4.60e-4, -4.26e-4),
+    # bits per conversion that the estimator reads
+    "calibration_bits": 20,
     # noise of the OTA in a transfer, as a fraction of the switches' kT/C
     "ota_noise_excess": 0.5,
     "hot": 358.15,
@@ -61,24 +72,102 @@ def ratio_spread(group, side=None):
     return per_half / math.sqrt(2)
 
 
-def edge_spread(side=None):
-    """3 sigma of (Cf0 + Cf1)/Cf1 - beta with both halves summed, 0 by the unit counts.
+def edge_margins(converter):
+    """How far the edge two-cycle lies outside the images of x = 3 and x = 0, (top, bottom) in domain units.
 
-    It is Ck/Ci - 2 - Cf0/Cf1, so beta's spread and that of Cf0/Cf1 (weight 2/3) add.
+    The images are the converter's x(0) for those two inputs, and the two-cycle that of the
+    u-form map with its radix and reference terms. Both are zero with ideal ratios and gain.
+    """
+    _, states = converter.trajectory(np.array([0.0, S]), MIDDLE, length=1)
+    low, high = converter.reference_terms
+    bottom, top = two_cycle(converter.radix, low, high)
+    return float(top - states[0][1]), float(states[0][0] - bottom)
+
+
+def _one_group_scaled(half, group, factor):
+    """Ratios with one group of one half scaled by factor, Ci among them."""
+    if group == "ci":
+        ratios = {"ci": factor, **{name: NOMINAL_RATIOS[name] / factor for name in GROUPS}}
+    else:
+        ratios = {group: NOMINAL_RATIOS[group] * factor}
+    return {half: ratios}
+
+
+def mismatch_spread(figures, side=None, step=1e-5):
+    """3 sigma of the figures of a converter, figures(converter) -> sequence, by the unit mismatch.
+
+    Each group of each half is moved on its own, Ci included, and the first-order changes of
+    the figures are summed in quadrature with the group's sigma, unit_mismatch / sqrt(units).
     """
     sigma = unit_mismatch(side)
-    beta = (8 / 3) * sigma * math.sqrt(1 / (2 * UNITS["ck"]) + 1 / (2 * UNITS["ci"]))
-    step = (2 / 3) * sigma * math.sqrt(1 / (2 * UNITS["cf0"]) + 1 / (2 * UNITS["cf1"]))
-    return 3 * math.hypot(beta, step)
+    variance = 0.0
+    for half in HALVES:
+        for group, count in UNITS.items():
+            up = np.array(figures(Converter(ratios=_one_group_scaled(half, group, 1 + step))))
+            down = np.array(figures(Converter(ratios=_one_group_scaled(half, group, 1 - step))))
+            variance = variance + ((up - down) / (2 * step)) ** 2 * sigma ** 2 / count
+    return tuple(float(value) for value in 3 * np.sqrt(variance))
+
+
+def edge_margin_spread(side=None):
+    """3 sigma of both edge margins, (top, bottom) in domain units."""
+    return mismatch_spread(edge_margins, side)
 
 
 def gain_high(side=None):
-    """Greatest open-loop gain that keeps B below (Cf0 + Cf1)/Cf1 by the 3 sigma spread of the two.
+    """Greatest open-loop gain at which both edge margins still cover their 3 sigma spread.
 
-    B = g (beta - 1/A) with g = 1 / (1 + 1/(A f)), so 5/3 - B is about (5/3 / f + 1) / A.
+    Finite gain moves the two-cycle out by about 2.25 (5/3 - B), with 5/3 - B about
+    (5/(3 f) + 1)/A, so the margin falls as A grows. The feedback factor is the array's.
     """
-    f = UNITS["ci"] / sum(UNITS.values())
-    return (5 / 3 / f + 1) / edge_spread(side)
+    spread = edge_margin_spread(side)
+
+    def short(gain):
+        margins = edge_margins(Converter(open_loop_gain=gain))
+        return any(margin < need for margin, need in zip(margins, spread))
+
+    low, high = 1e2, 1e7
+    if short(low) or not short(high):
+        raise ValueError(f"no gain between {low:g} and {high:g} meets the edge margins {spread}")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if short(middle):
+            high = middle
+        else:
+            low = middle
+        if high / low < 1 + 1e-9:
+            break
+    return low
+
+
+def sample_line(vr=None, line=None):
+    """(offset, slope) of x(0)'s error at Vr, scaled from its value at 0.2 V in proportion to Vr.
+
+    The common-mode step of the Cs plates grows with Vr, and the array's ratio errors do not,
+    so the scaling overstates the line at a larger Vr.
+    """
+    vr = DESIGN["vr"] if vr is None else vr
+    offset, slope = DESIGN["sample_line"] if line is None else line
+    return offset * vr / 0.2, slope * vr / 0.2
+
+
+def static_errors(charge=0.0, kickback=0.0, sample=0.0):
+    """Converter settings for a charge left on the summing nodes in every transfer, a kickback on
+    Ck's sample and the sample's error line taken sample times (1 or -1, say).
+
+    The charge and the kickback go into the reference ratios. Ck's sample off by kickback volts,
+    signed by the bit just decided, puts -(8/3) (2 b - 1) kickback/Vr into each bit transfer, so
+    cf0 moves by -(16/3) and cf1 by -8 times kickback/Vr. That would put (8/3) kickback/Vr on phiT
+    too, where Ck samples VCM and nothing kicks it, so the sample error takes it out again.
+    """
+    vr = DESIGN["vr"]
+    step = charge / (UNITS["ci"] * DESIGN["unit_f"]) / vr
+    kick = kickback / vr
+    offset, slope = sample_line()
+    return {
+        "ratios": {half: {"cf1": 3.0 + step - 8 * kick, "cf0": 2.0 - 16 / 3 * kick} for half in HALVES},
+        "sample_error": (sample * offset - 8 / 3 * kick, sample * slope),
+    }
 
 
 def budget_converter(**settings):

@@ -1,25 +1,28 @@
 """Shares of the decode_error limit, each source alone, on the reference model.
 
-Run from the repository root: .venv/bin/python studies/budget/errors.py
+Run from the repository root: .venv/bin/python studies/budget/errors.py [--side N] [--vr V]
 A share is the worst |decoded - input| over 3001 inputs and the three thresholds, as a
 fraction of the limit, less the same figure without the source. The decoder is radix-only
 and takes B from the estimator, fed with conversions of 30 held inputs at the three
-thresholds run to 26 bits, as the convert bench will give it. A signed source is run with
-both signs and the worse is kept.
+thresholds, each run to 20 bits as the convert bench runs them. A signed source is run
+with both signs and the worse is kept. The OTA's gain curve has a script of its own
+(gain_curve.py), because it needs the gain points that signoff printed.
 """
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-from studies.budget.design import (DESIGN, UNITS, beta_spread, budget_converter, edge_spread, gain_high,  # noqa: E402
-                                  sample_ratios, transfer_noise, unit_capacitance)
+from studies.budget.design import (DESIGN, beta_spread, budget_converter, edge_margin_spread,  # noqa: E402
+                                  gain_high, sample_ratios, static_errors, transfer_noise, unit_capacitance)
 from sugarcells.estimator import estimate_radix  # noqa: E402
 from sugarcells.model import S, THETAS, decode_radix, error_of_limit, feedback_factor  # noqa: E402
 
 GRID = np.linspace(0.0, S, 3001)
+CASES = ROOT / "tests" / "cases" / "convert.csv"
 
 # the end of the gain window that shares() is working at, taken by every converter_run
 # that does not set its own open_loop_gain
@@ -27,10 +30,11 @@ GAIN = [DESIGN["gain_low"]]
 CALIBRATION = np.random.default_rng(11).uniform(0.2, 2.8, 30)
 
 
-def worst(run, radix=None):
+def worst(run, radix=None, calibration=CALIBRATION):
     """Worst error over the grid and thresholds, as a fraction of the limit, with its theta and x."""
     if radix is None:
-        radix = estimate_radix([run(CALIBRATION, theta, 26) for theta in THETAS]).radix
+        bits = DESIGN["calibration_bits"]
+        radix = estimate_radix([run(calibration, theta, bits) for theta in THETAS]).radix
     result = (0.0, None, None)
     for theta in THETAS:
         error = error_of_limit(decode_radix(run(GRID, theta, 13), radix), GRID)
@@ -49,28 +53,18 @@ def converter_run(**settings):
     return run
 
 
-def gain_curve_run(a_middle, a_ends):
-    """Matched halves with the open-loop gain falling from a_middle at x = 1.5 to a_ends at x = 0
-    and 3, quadratically in the output level that each transfer settles to."""
-    f = feedback_factor()
-
-    def inverse(x):
-        return 1 / a_middle + (1 / a_ends - 1 / a_middle) * np.minimum(((x - 1.5) / 1.5) ** 2, 4.0)
-
-    def run(inputs, theta, length):
-        x = np.asarray(inputs, dtype=float)
-        x = x / (1 + inverse(x) / f)
-        bits = np.empty((length,) + x.shape, dtype=np.int8)
-        for n in range(length):
-            bits[n] = x >= theta
-            leak = inverse((1 - 8 / 3) * x + 3 + 2 * bits[n])
-            x = ((1 + leak - 8 / 3) * x + 3 + 2 * bits[n]) / (1 + leak / f)
-        return bits
-    return run
-
-
 def both_signs(make, value):
     return max((worst(make(sign * value)) for sign in (1, -1)), key=lambda item: item[0])
+
+
+def case_inputs(path=CASES, count=3):
+    """The first count inputs that every theta of a case list runs, as the CI convert bench takes them."""
+    from studies.budget.cases import read_cases
+    rows = read_cases(path)
+    inputs = [row["input"] for row in rows if row["theta"] == THETAS[0]][:count]
+    if len(inputs) < count:
+        raise ValueError(f"{path}: {len(inputs)} inputs at theta {THETAS[0]}, fewer than {count}")
+    return np.array(inputs)
 
 
 def shares(gain):
@@ -81,6 +75,9 @@ def shares(gain):
     estimated = worst(converter_run())
     rows.append(("estimated B instead of the true B", estimated[0] - base[0], estimated))
     floor = estimated[0]
+    few = worst(converter_run(), calibration=case_inputs())
+    rows.append((f"B from the first 3 inputs of convert.csv, {DESIGN['calibration_bits']} bits",
+                 few[0] - base[0], few))
 
     # capacitor mismatch over samples of the kit's unit mismatch
     rng = np.random.default_rng(21)
@@ -89,7 +86,6 @@ def shares(gain):
     rows.append((f"capacitor mismatch, worst of {DESIGN['mismatch_samples']} samples",
                  samples[0] - floor, samples))
 
-    vr = DESIGN["vr"]
     signed = [
         (f"comparator offset after storage, {DESIGN['comparator_offset'] * 1e3:.2f} mV",
          lambda v: converter_run(threshold_offset=v), DESIGN["comparator_offset"]),
@@ -99,28 +95,16 @@ def shares(gain):
          lambda v: converter_run(threshold_offset=v), DESIGN["latch_offset"]),
         (f"OTA offset after storage, {DESIGN['ota_offset'] * 1e6:.0f} uV",
          lambda v: converter_run(ota_offset=v), DESIGN["ota_offset"]),
-        # a charge left after the halves cancel, the same in every transfer
         (f"charge injection, {DESIGN['injection'] * 1e18:.0f} aC a transfer",
-         lambda q: converter_run(ratios={h: {"cf1": 3.0 + q / (UNITS["ci"] * DESIGN["unit_f"]) / vr} for h in "PN"}),
-         DESIGN["injection"]),
-        # output disturbance left when Ck samples, signed by the bit just decided
+         lambda q: converter_run(**static_errors(charge=q)), DESIGN["injection"]),
         (f"kickback left on Ck's sample, {DESIGN['kickback'] * 1e6:.0f} uV",
-         lambda v: converter_run(ratios={h: {"cf1": 3.0 + 8 / 3 * v / vr, "cf0": 2.0 - 16 / 3 * v / vr}
-                                         for h in "PN"}),
-         DESIGN["kickback"]),
+         lambda v: converter_run(**static_errors(kickback=v)), DESIGN["kickback"]),
+        ("sample's error line of the extracted array, both signs",
+         lambda sign: converter_run(**static_errors(sample=sign)), 1.0),
     ]
     for name, make, value in signed:
         result = both_signs(make, value)
         rows.append((name, result[0] - floor, result))
-
-    ends = gain
-    middle = 1 / (1 / ends - DESIGN["gain_spread"])
-    curved = worst(gain_curve_run(middle, ends))
-    flat = worst(gain_curve_run(ends, ends))
-    rows.append((f"1/A falling by {DESIGN['gain_spread']:.0e} from the swing ends to its middle",
-                 curved[0] - flat[0], curved))
-    steep = worst(gain_curve_run(10 ** (70 / 20), 10 ** (60 / 20)))
-    rows.append(("gain of 60 dB at the swing ends and 70 dB in its middle", steep[0] - floor, steep))
     return rows
 
 
@@ -139,7 +123,8 @@ def noise():
     inputs = np.random.default_rng(12).uniform(0.2, 2.8, DESIGN["calibration_inputs"])
     errors, shares = [], []
     for seed in range(5):
-        arrays = [budget_converter(noise=sigma, seed=10 * seed + index).convert(inputs, theta, 26, allowed=(1.0, 2.0))
+        arrays = [budget_converter(noise=sigma, seed=10 * seed + index).convert(
+                      inputs, theta, DESIGN["calibration_bits"], allowed=(1.0, 2.0))
                   for index, theta in enumerate(THETAS)]
         estimate = estimate_radix(arrays).radix
         errors.append(estimate - radix)
@@ -151,15 +136,22 @@ def noise():
     return rows
 
 
-def main():
-    # --side N runs the budget with N um units
-    if "--side" in sys.argv:
-        side = float(sys.argv[sys.argv.index("--side") + 1])
+def options(argv):
+    """--side N runs the budget with N um units, --vr V with V volts a domain unit."""
+    if "--side" in argv:
+        side = float(argv[argv.index("--side") + 1])
         DESIGN["unit_side"] = side
         DESIGN["unit_f"] = unit_capacitance(side)
+    if "--vr" in argv:
+        DESIGN["vr"] = float(argv[argv.index("--vr") + 1])
+
+
+def main():
+    options(sys.argv)
     ends = (DESIGN["gain_low"], gain_high())
+    top, bottom = edge_margin_spread()
     print(f"f = {feedback_factor():.4f}, unit {DESIGN['unit_f'] * 1e15:.1f} fF, 3 sigma of beta {beta_spread():.5f},"
-          f" of (Cf0 + Cf1)/Cf1 - beta {edge_spread():.5f},"
+          f" of the edge margins {top:.5f} (top) and {bottom:.5f} (bottom),"
           f" decode limit {DESIGN['vr'] * 3 / 256 * 1e3:.3f} mV at Vr = {DESIGN['vr']} V")
     columns = []
     for gain in ends:

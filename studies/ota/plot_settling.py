@@ -2,9 +2,9 @@
 
     .venv/bin/python studies/ota/plot_settling.py [build/signoff/negbeta_adc/spec/ota_settling]
 
-It reads fast_0.txt and slow_0.txt (x(0) = 0, so x(1) = 3, the largest step) of each
-corner's folder and draws x = Vod / Vr over the first bit clock at 10 MHz, with the slow
-run's x(1) as the settled value. A missing waveform stops it with an error.
+It reads fast_0.txt and slow_0.txt (u(0) = -3/2 and u(1) = +3/2, the largest step) of each
+corner's folder and draws u = Vod / Vr over the first bit clock at 10 MHz, with the slow
+run's u(1) as the settled value. A missing waveform stops it with an error.
 """
 
 import sys
@@ -28,26 +28,27 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/negbeta_adc/spec/ota_settling"
     figure, axis = plt.subplots(figsize=(7, 4))
-    start = bench.PRELUDE + bench.PERIOD
+    fast_clocks = bench.schedule(bench.PERIOD, first=bench.SLOW * bench.PERIOD)
+    start = fast_clocks[1][0]
     for corner in CORNERS:
         try:
             data = np.loadtxt(folder / corner / "fast_0.txt", skiprows=1)
-            settled = bench.states(folder / corner / "slow_0.txt", bench.SLOW * bench.PERIOD)[1]
+            settled = bench.states(folder / corner / "slow_0.txt", bench.schedule(bench.SLOW * bench.PERIOD))[1]
         except (OSError, ValueError, bench.BenchError) as error:
             print(f"plot_settling: {folder / corner}: {error}", file=sys.stderr)
             return 1
         time = data[:, 0]
         keep = (time >= start) & (time <= start + bench.PHI_A[1] * bench.PERIOD + 5e-9)
-        x = (data[keep, 1] - data[keep, 2]) / bench.MAPPING.vr
-        line, = axis.plot((time[keep] - start) * 1e9, x, label=corner)
+        u = (data[keep, 1] - data[keep, 2]) / bench.MAPPING.vr
+        line, = axis.plot((time[keep] - start) * 1e9, u, label=corner)
         axis.axhline(settled, color=line.get_color(), linestyle=":", linewidth=0.8)
         end = bench.PHI_A[1] * bench.PERIOD
-        print(f"{corner}: x at the end of phiA {np.interp(start + end, time, data[:, 1] - data[:, 2]) / bench.MAPPING.vr:.4f},"
+        print(f"{corner}: u at the end of phiA {np.interp(start + end, time, data[:, 1] - data[:, 2]) / bench.MAPPING.vr:.4f},"
               f" settled {settled:.4f}")
     axis.axvline(bench.PHI_A[1] * bench.PERIOD * 1e9, color="grey", linewidth=0.8)
     axis.set_xlabel("time from the start of the first bit clock (ns)")
-    axis.set_ylabel("x = Vod / Vr")
-    axis.set_title("OTA in the integrator, x(0) = 0 to x(1) = 3; dotted: the slow run's x(1)")
+    axis.set_ylabel("u = Vod / Vr")
+    axis.set_title("OTA in the integrator, u(0) = -3/2 to u(1) = +3/2; dotted: the slow run's u(1)")
     axis.legend()
     figure.tight_layout()
     figure.savefig(ROOT / "doc/ota_settling.png", dpi=100)

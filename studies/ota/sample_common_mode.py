@@ -1,15 +1,15 @@
-"""Where the integrator's x(0) at AIN = VREFN comes from: the common-mode step of the single-ended sample.
+"""The sample's gain and offset error on the extracted array under the centred table.
 
     .venv/bin/python studies/ota/sample_common_mode.py
 
-benches/array_map.py runs the extracted cap_array in an integrator of ideal switches and an
-ideal amplifier. Its x(0) at AIN = VREFN is about 1e-3 units, which ota_offset reads as the
-mean of the OTA's offset too. This study runs array_map's deck at tt for that one input in
-three wirings and prints the error of x(0) at inputs 0, 0.4, 1.8 and 3:
-
-    planned      as the plan's table: Cs of P samples AIN, Cs of N samples VREFN, both rest at VCM
-    vcm sample   x = 0 only: both halves sample VCM, so nothing moves on phiT
-    vrefn rest   both Cs rest at VREFN instead of VCM, so half N does not move on phiT
+Cs is the one capacitor whose halves do not move in opposite directions, so phiT steps the
+summing nodes' common mode by about (VCM - AIN) Cs / (2 Ctot), and any difference between
+the extracted halves turns that into a differential error that is linear in x. This study
+runs array_map's deck (ideal switches and amplifier) at tt on the extracted array for the
+inputs of INPUTS and prints the error of x(0) at each, and a straight line fitted to the
+errors: its slope is the sample's gain error and its value at x = 0 the offset error. A
+second wiring, where both halves' Cs sample VCM, stands for x = 1/2 with Cs still on phiT,
+so that the summing nodes take no common-mode step, and its error is printed beside them.
 
 It reads build/signoff/negbeta_adc/netlists/cap_array.spice and the header that signoff
 wrote for array_map at tt, and works in build/studies/sample_common_mode. A missing file or
@@ -19,22 +19,33 @@ a failed run stops it with an error.
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import array_map as bench  # noqa: E402
+from sugarcells.model import MIDDLE  # noqa: E402
 from sugarcells.spice import SpiceError, run, subckt  # noqa: E402
 
 ARRAY = ROOT / "build/signoff/negbeta_adc/netlists/cap_array.spice"
 HEADER = ROOT / "build/signoff/negbeta_adc/spec/array_map/tt/header.spice"
 FOLDER = ROOT / "build/studies/sample_common_mode"
+INPUTS = (0.0, 0.4, 1.5, 2.2, 3.0)
+
+# Cs of P samples VCM in place of AIN, so its charge on phiT is that of x = 1/2
+SAMPLE_LINE = "scs_ain_p cs_p_bot ain phic 0 ideal"
+VCM_LINE = "scs_ain_p cs_p_bot vcm phic 0 ideal"
+VCM_INPUT = 0.5
 
 
-def replaced(text, old, new):
-    if text.count(old) != 1:
-        raise SpiceError(f"the deck holds {text.count(old)} lines '{old}', not one")
-    return text.replace(old, new)
+def first_states(name, text, inputs):
+    folder = FOLDER / name
+    folder.mkdir(parents=True, exist_ok=True)
+    outputs = [f"x{index}.txt" for index in range(len(inputs))]
+    run(folder, "run", text, outputs)
+    return [bench.sample(folder / output)[0][0] for output in outputs]
 
 
 def main():
@@ -43,31 +54,31 @@ def main():
             if not path.exists():
                 raise SpiceError(f"{path} is missing; run signoff on the converter first")
         ports, _ = subckt(ARRAY, bench.CELL)
-        outputs = [f"x{index}.txt" for index in range(len(bench.INPUTS))]
-        planned = bench.deck(HEADER, ARRAY, ports, 0.0, outputs)
-        m = bench.MAPPING
-        vcm_sample = replaced(planned, "scs_in_n cs_n_bot vrefn phic 0 ideal", "scs_in_n cs_n_bot vcm phic 0 ideal")
-        vcm_sample = replaced(vcm_sample, f"alter vain dc = {m.vrefn:.9f}", f"alter vain dc = {m.vcm:.9f}")
-        vrefn_rest = planned
-        for half in bench.HALVES:
-            vrefn_rest = replaced(vrefn_rest, f"scs_vcm_{half} cs_{half}_bot vcm vcm_cs 0 ideal",
-                                  f"scs_vcm_{half} cs_{half}_bot vrefn vcm_cs 0 ideal")
-        for name, text in (("planned", planned), ("vcm sample", vcm_sample), ("vrefn rest", vrefn_rest)):
-            folder = FOLDER / name.replace(" ", "_")
-            folder.mkdir(parents=True, exist_ok=True)
-            run(folder, "run", text, outputs)
-            errors = []
-            for x, output in zip(bench.INPUTS, outputs):
-                states, _ = bench.sample(folder / output)
-                if name == "vcm sample":
-                    if x == 0.0:
-                        errors.append(f"x = 0: {states[0]:+.2e}")
-                    continue
-                errors.append(f"x = {x:g}: {states[0] - x:+.2e}")
-            print(f"{name:11s} error of x(0), {', '.join(errors)}")
+        bench.check_ports(ports)
+
+        outputs = [f"x{index}.txt" for index in range(len(INPUTS))]
+        planned = bench.deck(HEADER, ARRAY, ports, 0.0, outputs, inputs=INPUTS)
+        if planned.count(SAMPLE_LINE) != 1:
+            raise SpiceError(f"the deck holds {planned.count(SAMPLE_LINE)} lines '{SAMPLE_LINE}', not one")
+        states = first_states("planned", planned, INPUTS)
+
+        single = bench.deck(HEADER, ARRAY, ports, 0.0, ["x0.txt"], inputs=(VCM_INPUT,))
+        (vcm_state,) = first_states("vcm_sample", single.replace(SAMPLE_LINE, VCM_LINE), (VCM_INPUT,))
     except (SpiceError, bench.BenchError) as error:
         print(f"sample_common_mode: {error}", file=sys.stderr)
         return 1
+
+    inputs = np.array(INPUTS)
+    errors = np.array(states) - (inputs - MIDDLE)
+    slope, offset = np.polyfit(inputs, errors, 1)
+    residual = float(np.sqrt(np.mean((errors - (offset + slope * inputs)) ** 2)))
+    print("error of x(0), Cs of P sampling AIN and Cs of N at VCM (the table)")
+    for x, error in zip(INPUTS, errors):
+        print(f"  x = {x:<4g} {error:+.3e}")
+    print(f"straight line: error = {offset:+.3e} {slope:+.3e} x, rms residual {residual:.1e},"
+          f" zero at x = {-offset / slope:.3f}")
+    print(f"both halves' Cs sampling VCM (x = 1/2, no common-mode step on phiT): error of x(0)"
+          f" {vcm_state - (VCM_INPUT - MIDDLE):+.3e}")
     return 0
 
 

@@ -1,12 +1,12 @@
-"""Offset storage in a short sampling clock: x(0) with PHC high for SHORT only, against the benches' 2 us.
+"""Offset storage in a short sampling clock: u(0) at x = 3/2 with PHC high for SHORT only, against the benches' 2 us.
 
     .venv/bin/python studies/ota/short_storage.py
 
 benches/ota_integrator.py gives the OTA a sampling clock of 2 us, in which the common-mode
 feedback converges and the OTA stores its offset. The converter's phiC is far shorter. This
 study runs the offset bench's deck as it is and again with PHC closed only for the last
-SHORT of the sampling clock, so that the OTA is open-loop before it, and prints x(0) of both
-and their difference. It reads the headers that signoff wrote for the benches in its last
+SHORT of the sampling clock, so that the OTA is open-loop before it, and prints u(0) of both
+(the offset bench's x0, at x = 3/2) and their difference. It reads the headers that signoff wrote for the benches in its last
 run (the three corners of ota_settling and the first three mismatch samples of ota_offset),
 the OTA's schematic build/netlists/ota.spice and the extracted array, and works in
 build/studies/short_storage. A missing file or a failed run stops it with an error.
@@ -36,15 +36,16 @@ RUNS = {
 
 
 def x0(folder, header, vdd, ibias, ports, short):
+    clocks = bench.schedule(bench.PERIOD)
     text = bench.deck(header, ROOT / "build/netlists/ota.spice", bench.ARRAY_NETLIST, ports, vdd, ibias,
-                      bench.PERIOD, (0.0,), ["run.txt"])
+                      clocks, (bench.OFFSET_INPUT,), ["run.txt"])
     if short:
         line = next(line for line in text.splitlines() if line.startswith("vphc "))
         start = bench.PRELUDE
         text = text.replace(line, f"vphc phc 0 pwl({bench.level(vdd, [(start - 3e-9 - short, start - 3e-9)])})")
     folder.mkdir(parents=True, exist_ok=True)
     run(folder, "run", text, ["run.txt"])
-    return bench.states(folder / "run.txt", bench.PERIOD)[0]
+    return bench.states(folder / "run.txt", clocks)[0]
 
 
 def main():
@@ -59,7 +60,7 @@ def main():
             long_x = x0(folder / "long", header, vdd, ibias, ports, 0.0)
             short_x = x0(folder / "short", header, vdd, ibias, ports, SHORT)
             worst = max(worst, abs(short_x - long_x))
-            print(f"{name:12s} x(0) {long_x:.4e} after 2 us of storage, {short_x:.4e} after"
+            print(f"{name:12s} u(0) {long_x:.4e} after 2 us of storage, {short_x:.4e} after"
                   f" {SHORT * 1e9:.0f} ns, difference {short_x - long_x:+.2e}")
     except (SpiceError, bench.BenchError) as error:
         print(f"short_storage: {error}", file=sys.stderr)

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from sugarcells.model import BETA, LENGTH, S, THETAS, bound, decode_radix  # noqa: E402
+from sugarcells.model import BETA, LENGTH, S, THETAS, bound, decode_uncentred  # noqa: E402
 from sugarcells.model import DECODE_LIMIT as LIMIT  # noqa: E402
 
 VOLTS_PER_UNIT = 0.3
@@ -32,7 +32,7 @@ def encode(inputs, theta, beta=BETA, base=S, step=S * (BETA - 1), offset=0.0, le
 def decode(bits, beta=BETA, base=S, step=None, middle=None):
     if step is None:
         step = base * (beta - 1)
-    return decode_radix(bits, beta, base, step, middle)
+    return decode_uncentred(bits, beta, base, step, middle)
 
 
 def trajectory(x, theta, beta=BETA, base=S, step=S * (BETA - 1), offset=0.0, count=4):

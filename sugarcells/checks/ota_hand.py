@@ -6,7 +6,8 @@ the extracted array netlist that this bench wires (NETLIST, build/signoff/negbet
 cap_array.spice in signoff). We
 read ota_dc at tt, ss_cold and ff_hot and ota_settling at tt, and fail when
 
-- gain_db_max is above GAIN_MAX_DB at any corner, the upper bound that the domain edges set
+- gain_db_max, the greatest gain inside the domain's range (Vod within +-1.5 Vr), is above
+  GAIN_MAX_DB at any corner, the upper bound that the domain edges set
   (doc/studies/error_budget.md, "greatest OTA gain");
 - the gain at Vod = 0 at tt lies more than GAIN_FACTOR from the hand gain of the printed
   operating point, A = gm_in Rn Rp / (Rn + Rp) with Rn = (gm + gmbs) / (gds gds_in) of the
@@ -62,22 +63,22 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 DC_LOG = "ota_dc/{corner}/command.log"
 SETTLING_LOG = "ota_settling/{corner}/command.log"
 
-# doc/studies/error_budget.md: "greatest OTA gain, <= 77.6 dB at every corner"
-GAIN_MAX_DB = 77.6
+# doc/studies/error_budget.md: "greatest OTA gain, <= 76.7 dB at every corner"
+GAIN_MAX_DB = 76.7
 # hand gain against the bench, measured over hand (2.9 dB either way)
 GAIN_FACTOR = 1.4
 # measured tau over the estimate, within 1 / TAU_FACTOR to TAU_FACTOR. With the summing node's
 # stray of build/signoff/negbeta_adc/netlists/cap_array.spice in f (760.32 fF of half P, 753.77 fF
-# of half N) the ratio is 1.204 for the committed design (cells/ota.toml, the logs in
-# build/signoff/negbeta_adc/spec/ota_dc and ota_settling, settling_error 7.0255e-03 at tt, make
-# check-ota) and 1.201 for the fixed design of tests/cases/ota_hand_params.toml with the logs that
-# tests/test_ota_hand.py holds (settling_error 1.0366e-02) and the same extracted array. Without the
-# stray the two were 1.460 and 1.456, so the stray was the one large part left out. What the
-# estimate still gets wrong is smaller and goes both ways: it leaves out the outputs' stray and the
-# wiring (an estimate too fast, a ratio above 1) and takes the junctions at zero bias (too slow, a
-# ratio below 1). Both ratios lie inside 0.8 to 1.25, so the limits are symmetric, the same factor
-# as the hand gain's (GAIN_FACTOR): 0.714 to 1.4. The two runs fail when their tau grows by 16 % or
-# shrinks by 41 %.
+# of half N) the ratio is 1.202 for the design of cells/ota.toml (settling_error 6.9722e-03 at tt,
+# make check-ota on the working tree with the centred mapping after 239408c) and 1.191 for the fixed
+# design of tests/cases/ota_hand_params.toml with the logs that tests/test_ota_hand.py holds
+# (settling_error 9.9682e-03) and the same extracted array. Without the stray the two were 1.458
+# and 1.444, so the stray was the one large part left out. What the estimate still gets wrong is
+# smaller and goes both ways: it leaves out the outputs' stray and the wiring (an estimate too
+# fast, a ratio above 1) and takes the junctions at zero bias (too slow, a ratio below 1). Both
+# ratios lie inside 0.8 to 1.25, so the limits are symmetric, the same factor as the hand gain's
+# (GAIN_FACTOR): 0.714 to 1.4. The two runs fail when their tau grows by 16 to 18 % or shrinks by
+# 40 to 41 %.
 TAU_FACTOR = 1.4
 
 # benches/ota_integrator.py: phiA is PHI_A = (0.02, 0.47) of PERIOD = 100 ns, and

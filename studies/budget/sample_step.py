@@ -1,0 +1,102 @@
+"""Share of the decode limit taken by the sample's gain and offset error, the common-mode step on phiT among it.
+
+Run from the repository root, with one of
+
+    .venv/bin/python studies/budget/sample_step.py
+    .venv/bin/python studies/budget/sample_step.py --line OFFSET SLOPE
+    .venv/bin/python studies/budget/sample_step.py --from OUTPUT
+    .venv/bin/python studies/budget/sample_step.py --per-volt K
+
+Each takes the error of x(0) as OFFSET + SLOPE x in domain units at Vr = 0.2 V: by default
+design.py's line from the extracted array, with --line the one given, and with --from the one
+that studies/ota/sample_common_mode.py printed ("straight line: error = OFFSET SLOPE x, ...").
+--per-volt K stands for K units of x(0) per volt of the Cs plates' common-mode step, which is
+(VCM - AIN)/2 because only Cs of P moves. The line runs in both signs, scaled with --vr. The error
+is common to every threshold, so the estimator does not see it, and the share is taken after
+estimation at both ends of the gain window.
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from studies.budget.design import DESIGN, gain_high, sample_line  # noqa: E402
+from studies.budget.errors import converter_run, options, worst  # noqa: E402
+
+NUMBER = r"[+-]?\d+(?:\.\d+)?(?:e[+-]?\d+)?"
+LINE = re.compile(rf"straight line: error = ({NUMBER}) ({NUMBER}) x(?:,.*)?")
+
+
+class StepError(Exception):
+    pass
+
+
+def read_line(path):
+    """(offset, slope) of the one straight-line fit in a sample_common_mode output."""
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"{path} is missing")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.startswith("straight line:"):
+            continue
+        match = LINE.fullmatch(line.strip())
+        if not match:
+            raise StepError(f"{path}:{number}: unparsed line {line!r}")
+        found.append((float(match.group(1)), float(match.group(2))))
+    if len(found) != 1:
+        raise StepError(f"{path}: {len(found)} straight-line fits, not one")
+    return found[0]
+
+
+def shares(lines):
+    """Worse share over lines at each end of the gain window, as (gain, share, worst, theta, x)."""
+    result = []
+    for gain in (DESIGN["gain_low"], gain_high()):
+        floor = worst(converter_run(open_loop_gain=gain))[0]
+        errors = [worst(converter_run(open_loop_gain=gain, sample_error=line)) for line in lines]
+        error = max(errors, key=lambda item: item[0])
+        result.append((gain, error[0] - floor, *error))
+    return result
+
+
+def arguments(argv):
+    """The line at Vr = 0.2 V and what it is, from the options."""
+    try:
+        if "--line" in argv:
+            index = argv.index("--line")
+            return (float(argv[index + 1]), float(argv[index + 2])), "given line"
+        if "--from" in argv:
+            path = argv[argv.index("--from") + 1]
+            return read_line(path), f"line from {path}"
+        if "--per-volt" in argv:
+            per_volt = float(argv[argv.index("--per-volt") + 1])
+            return (per_volt * 0.2 / 4, -per_volt * 0.2 / 2), f"{per_volt:g} units a volt of the Cs plates' step"
+    except (IndexError, ValueError):
+        raise StepError("--line needs OFFSET and SLOPE, --per-volt a number, --from a file") from None
+    return DESIGN["sample_line"], "extracted array, design.py"
+
+
+def main(argv):
+    options(argv)
+    try:
+        line, about = arguments(argv)
+    except StepError as error:
+        print(f"sample_step: {error}", file=sys.stderr)
+        return 1
+    offset, slope = sample_line(line=line)
+    lines = [(offset, slope), (-offset, -slope)]
+    print(f"error of x(0) = {offset:+.3e} {slope:+.3e} x ({about}), at Vr = {DESIGN['vr']} V, both signs")
+    print(f"  at x = 0 {offset:+.2e}, at x = 3 {offset + 3 * slope:+.2e} units,"
+          f" {max(abs(offset), abs(offset + 3 * slope)) / (3 / 256):.3f} of the limit at the worse end")
+    for gain, share, total, theta, where in shares(lines):
+        print(f"  {20 * math.log10(gain):5.1f} dB: share {share:.3f}, worst {total:.3f}"
+              f" at theta {theta}, x = {where:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

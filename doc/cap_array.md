@@ -6,8 +6,8 @@ cap_array holds every capacitor of the fully differential damped integrator as c
 |---|---|---|---|---|
 | ci | 3 | integrating capacitor | CI_P_TOP, CI_N_TOP | CI_P_BOT, CI_N_BOT |
 | ck | 8 | damping term, β + 1 = 8/3 | CK_P_TOP, CK_N_TOP | CK_P_BOT, CK_N_BOT |
-| cf0 | 6 | reference term switched by the bit, s(β - 1) = 2 | CF0_P_TOP, CF0_N_TOP | CF0_P_BOT, CF0_N_BOT |
-| cf1 | 9 | reference term, s = 3 | CF1_P_TOP, CF1_N_TOP | CF1_P_BOT, CF1_N_BOT |
+| cf0 | 6 | reference charge switched by the bit, s(β - 1) = 2 | CF0_P_TOP, CF0_N_TOP | CF0_P_BOT, CF0_N_BOT |
+| cf1 | 9 | fixed reference charge, s = 3 | CF1_P_TOP, CF1_N_TOP | CF1_P_BOT, CF1_N_BOT |
 | cs | 3 | input sample | CS_P_TOP, CS_N_TOP | CS_P_BOT, CS_N_BOT |
 | dummies | 41 | ring of 36 and 5 inner sites, both plates on VSS | VSS | VSS |
 
@@ -86,7 +86,12 @@ Magic's full rules check capm.11 with capm.2b as 1.34 µm from capm to any met3 
 
 ## Results
 
-The figures below come from `signoff run signoff/negbeta_adc.toml` on the working tree after 6579cd1, with this array and the benches of this section (call it the final run), and from `make mc SAMPLES=300` on the same tree ([mc_report.md](mc_report.md)).
+The rows of the array were last run on the working tree on 239408c with the centred mapping. cap_weights ran with signoff sim at the three corners and over 30 mismatch samples at tt:
+
+    signoff sim signoff/negbeta_adc.toml cap_weights --samples 0 -j 2 --out build/edges/corners
+    signoff sim signoff/negbeta_adc.toml cap_weights --samples 30 --corner tt -j 2 --out build/edges/samples
+
+The array_map figures come from `make` on the same tree (build/signoff/negbeta_adc/spec/array_map), and the 300 samples from `make mc SAMPLES=300` on the same tree ([mc_report.md](mc_report.md)). The capacitances, strays and couplings below were first taken from `signoff run signoff/negbeta_adc.toml` on the working tree after 6579cd1, and the runs on 239408c printed the same values from the same extracted netlist.
 
 benches/cap_weights.sp drives each of the 20 plate nets alone by 1 V AC at 1 MHz with every other net at AC ground, so one AC point per net gives the whole capacitance matrix. It prints each group's plate-to-plate capacitance, each plate's stray (all capacitance on its net except that to its own partner plate) and the largest couplings between nets of different groups. Ratios add both halves where the differential integrator adds them:
 
@@ -95,9 +100,12 @@ benches/cap_weights.sp drives each of the 20 plate nets alone by 1 V AC at 1 MHz
 | beta | (Ck_P + Ck_N)/(Ci_P + Ci_N) − 1, what the locked rows judge | 5/3 |
 | beta_p, beta_n | Ck/Ci − 1 of one half | 5/3 |
 | cf0_ratio_p, cf1_ratio_p, cs_ratio_p (and _n) | Cf0, Cf1 and Cs of one half over its own Ci | 2, 3, 1 |
-| edge_gain | 3 (Cs_P + Cs_N)/(Cf1_P + Cf1_N), the input gain at full scale | 1 |
-| edge_top | (Cf0 + Cf1)/Cf1 − beta with both halves summed, the margin at the top of the domain | 0 |
+| edge_top | the edge two-cycle's top less the image of x = 3 | 0 |
+| edge_bottom | the image of x = 0 less the edge two-cycle's bottom | 0 |
+| edge_gain | 2 Cs_P/((Cf1_P + Cf1_N) − (Cf0_P + Cf0_N)), the input's gain against the reference terms | 1 |
 | coupling_max_ff, coupling_pn_max_ff | largest capacitance between nets of different groups or halves, and between a net of P and one of N | |
+
+The edge figures follow the centred map u(n+1) = high b(n) + low (1 − b(n)) − B u(n), with every group summed over both halves and taken against ci = Ci_P + Ci_N. Then B = beta, low = (Cf0 − Cf1)/ci (nominally −1) and high = (2 Cf0 − Cf1)/ci (nominally +1). Only Cs of P moves on φT, so the sample is u(0) = cs (x − 1/2) + low with cs = 2 Cs_P/ci. The edge two-cycle lies at (B high − low)/(B² − 1) and (B low − high)/(B² − 1), which at B = 5/3 are exactly the images of x = 3 and x = 0 (u = ±3/2). Both figures are positive while the two-cycle lies outside the images. Where one is negative, inputs near that end of the domain give the bits 1010... and can't be decoded. The figures leave out the common-mode step that Cs of P puts on the summing nodes, which reaches u(0) when the halves hold different totals. array_map measures it on the extracted array as the sample's error line, and the error budget holds that line apart. The model's edge_margins (studies/budget/design.py) holds both, and tests/test_cap_weights.py checks on a made-up array that it agrees with the deck to 3e-5 once that term is taken out.
 
 ### Rows
 
@@ -105,15 +113,18 @@ benches/cap_weights.sp drives each of the 20 plate nets alone by 1 V AC at 1 MHz
 |---|---|---|---|---|---|
 | beta | 1.65 to 1.6833 | 1.66679 | 1.66677 | 1.66681 | |
 | beta_mismatch | 1.65 to 1.6833 | | | | 1.66459 to 1.66880 |
-| edge_gain_mismatch | 0.9988632 to 1.0011368 | (0.999996) | (0.999996) | (0.999995) | 0.99904 to 1.00084 |
-| edge_top_mismatch | −0.00225 to 0.00225 | (−0.000136) | (−0.000119) | (−0.000155) | −0.00214 to 0.00206 |
-| array_map_offset | −0.00082 to 0.00082 | 0.000545 | 0.000476 | 0.000629 | |
-| array_map_stray_beta | at most 2.2e-4 | 3.8e-7 | 3.4e-7 | 5.0e-7 | |
-| array_map_stray_terms | at most 1.7e-4 | 3.2e-7 | 4.0e-7 | 6.4e-7 | |
+| edge_gain_mismatch | 0.9973952 to 1.0026048 | (0.999954) | (0.999959) | (0.999947) | 0.99806 to 1.00181 |
+| edge_top_mismatch | −0.00559 to 0.00559 | (−0.000270) | (−0.000238) | (−0.000309) | −0.00535 to 0.00540 |
+| edge_bottom_mismatch | −0.00519 to 0.00519 | (−0.000319) | (−0.000281) | (−0.000364) | −0.00483 to 0.00467 |
+| array_map_offset | −0.00082 to 0.00082 | −0.000107 | −0.000102 | −0.000111 | |
+| array_map_stray_beta | at most 2.2e-4 | 4.9e-7 | 3.9e-7 | 5.7e-7 | |
+| array_map_stray_terms | at most 1.7e-4 | 4.4e-7 | 2.2e-7 | 5.3e-7 | |
 
-Every row is met. Figures in brackets are printed but judged only over samples. Over 300 samples beta runs from 1.66467 to 1.66886 (σ 6.97e-4, against 7.05e-4 from the kit's model), edge_gain from 0.99921 to 1.00075 and edge_top from −0.00223 to 0.00201, all inside their rows.
+Every row is met on signoff's 30 samples. Figures in brackets are printed but judged only over samples. The nominal edges lie 2.4e-4 to 3.6e-4 inside the images, mostly because the wiring puts beta 1.2e-4 above 5/3 and the two-cycle moves by 2.25 times that.
 
-The limits of the two edge rows were derived before the first run. edge_gain_mismatch holds 3 Cs/Cf1 to the kit's model, σ = σu sqrt(1/6 + 1/18) = 2.72e-4 with σu = 4.7e-3/8.15, and 1 ± 3σ (1 + 3/sqrt(58)), where the factor allows for a σ estimated from 30 samples. edge_top_mismatch holds the margin to ± 0.00225, which is the 3σ spread of (Cf0 + Cf1)/Cf1 − β by the same model and the margin that the top of the error budget's gain window leaves. Its first version took ± 0.0022 from the spread of β alone, which the budget then used, and the array before the overhang of the bottom tracks missed both rows (edge_gain 0.998857 against 0.998863, edge_top −0.002434 against −0.0022). The overhang took out the systematic part, and the budget now sets the window from the spread of both ratios.
+Over 300 samples beta runs from 1.66467 to 1.66886 (σ 6.97e-4, against 7.05e-4 from the kit's model), edge_gain from 0.99811 to 1.00180 and edge_bottom from −0.00515 to 0.00464, all inside their rows. edge_top runs from −0.005603 to 0.005189 and misses its row by 1.3e-5. Its σ of 1.80e-3 is close to the kit's model for this figure (1.87e-3), and the mean of −2.1e-4 carries the nominal offset. The edge rows take the model's 3σ as their limits, with no allowance for that offset or for the spread of a σ estimated from 30 samples (about 13 %). A set of 30 samples from this array therefore lands on either side of either edge row about equally often, and the pass on signoff's seeds is no margin.
+
+edge_gain_mismatch holds the input's gain to the kit's model. Cs_P is 3 units and Cf1 − Cf0 of both halves is 6 units, the difference of 30 independent units, so σ = σu sqrt(1/3 + 30/36) = 6.23e-4 with σu = 4.7e-3/8.15, and the limits are 1 ± 3σ (1 + 3/sqrt(58)), where the factor allows for a σ estimated from 30 samples. The edge rows take the error budget's 3σ edge margins for 8 µm units, 0.00559 at the top and 0.00519 at the bottom, which set the top of its gain window at 76.7 dB ([error_budget.md](studies/error_budget.md)). Before the centred mapping the rows held 3 (Cs_P + Cs_N)/(Cf1_P + Cf1_N) and (Cf0 + Cf1)/Cf1 − β, which guard the wrong combinations of the centred map (finding U6). The array before the overhang of the bottom tracks missed both of those (edge_gain 0.998857 against 0.998863, edge_top −0.002434 against −0.0022).
 
 ### Capacitances and strays at tt
 
@@ -133,22 +144,27 @@ The largest coupling between two nets of different groups is 3.43 fF, between CF
 
 ### The array in an ideal integrator
 
-benches/array_map.py wires the extracted array as the voltage-mapping table says, with ideal switches and an ideal differential amplifier of gain 1e6 that holds its output common mode at VCM, at Vr = 0.2 V, VCM = 0.9 V and summing nodes at 0.5 V. It runs a sampling clock and 13 bit clocks at θ = 1.5 for the inputs 0, 0.4, 1.8 and 3, fits x(n+1) = r1 + r0 b(n) − B x(n) to Vod at the end of every φA, and repeats the run with 10 fF from every plate net to VSS. The ideal elements are in this bench only.
+benches/array_map.py wires the extracted array as the voltage-mapping table says, with ideal switches and an ideal differential amplifier of gain 1e6 that holds its output common mode at VCM, at Vr = 0.2 V, VCM = 0.9 V and summing nodes at 0.5 V. It runs a sampling clock and 13 bit clocks at θ = 1.5 for the inputs 0, 0.4, 1.5, 1.8 and 3, fits u(n+1) = high b(n) + low (1 − b(n)) − B u(n) to u = Vod/Vr at the end of every φA, and repeats the run with 10 fF from every plate net to VSS. The ideal elements are in this bench only. The input 1.5 lies on the threshold, so the array's own error decides its first bit, and its bits are not counted against the ideal map.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fitted B | 1.666178 | 1.666235 | 1.666111 |
-| fitted r1 (Cf1 term) | 2.998884 | 2.999014 | 2.998729 |
-| fitted r0 (Cf0 term) | 1.998818 | 1.998956 | 1.998653 |
-| rms residual of the fit (domain units) | 7.4e-5 | 6.6e-5 | 8.3e-5 |
-| offset of x(0) | 0.000545 | 0.000476 | 0.000629 |
-| change of B with 10 fF on every plate | 3.8e-7 | 3.4e-7 | 5.0e-7 |
-| bits that differ from the model on the fitted map | 1 | 1 | 4 |
-| bits that differ from the ideal map | 2 | 0 | 2 |
+| fitted B (beta_eff) | 1.6661874 | 1.6662426 | 1.6661212 |
+| fitted term_high (b = 1) | 0.9987889 | 0.9989318 | 0.9986175 |
+| fitted term_low (b = 0) | −1.0000572 | −1.0000493 | −1.0000664 |
+| rms residual of the fit (domain units) | 8.2e-5 | 7.3e-5 | 9.2e-5 |
+| error of x(0) at x = 0 and x = 3 | +4.11e-4, −7.49e-4 | +3.68e-4, −6.84e-4 | +4.60e-4, −8.19e-4 |
+| mean error of x(0) over the five inputs (sample_offset) | −1.073e-4 | −1.019e-4 | −1.112e-4 |
+| fitted two-cycle outside the images of x = 3 and x = 0 | 7.2e-4, 8.6e-4 | 6.6e-4, 7.7e-4 | 7.9e-4, 9.7e-4 |
+| change of B with 10 fF on every plate (stray_beta_shift) | 4.94e-7 | 3.94e-7 | 5.69e-7 |
+| change of a term with 10 fF on every plate (stray_term_shift) | 4.40e-7 | 2.19e-7 | 5.31e-7 |
+| bits that differ from the model on the fitted map | 0 | 0 | 0 |
+| bits that differ from the ideal map | 0 | 0 | 0 |
 
-With the gain of 1e6, B should be 1.66677 if the integrator used exactly the ratios of cap_weights (g (β − 1/A) with g = 1 − 9.7e-6 and beta 1.66679). The fitted B is 6.0e-4 lower, and the reference terms 3.6e-4 and 5.6e-4 lower in proportion, which is the effect of the couplings between a top plate and a bottom plate that the hand sum predicted. A run of the bench on a copy of the extracted netlist without the couplings between groups gave B = 1.667051 and terms within 3e-4 of 3 and 2 (before the overhang, so with beta 1.66702). The map stays below (Cf0 + Cf1)/Cf1 (r0/r1 + 1 − B = 3.4e-4 at tt), and map_fit on the real integrator must hold these terms inside the budget (step 8). The strays move nothing, as the differential integrator was chosen for: 10 fF on a single-ended Ck would move B by 0.04 (finding S1).
+With the gain of 1e6, B should be 1.66677 if the integrator used exactly the ratios of cap_weights (g (β − 1/A) with g = 1 − 9.7e-6 and beta 1.66679). The fitted B is 5.9e-4 lower at tt, which is the effect of the couplings between a top plate and a bottom plate that the hand sum predicted. term_high comes out 1.0e-3 to 1.3e-3 below 2 Cf0/Ci − Cf1/Ci of the weights and term_low within 2.5e-5 of Cf0/Ci − Cf1/Ci, so Cf0 and Cf1 each deliver about that much less charge than their weights. A run of the bench on a copy of the extracted netlist without the couplings between groups gave B = 1.667051 and terms within 3e-4 of 3 and 2 (before the overhang and the centred mapping, with beta 1.66702). The fitted two-cycle lies 6.6e-4 to 9.7e-4 outside the measured images of both domain ends, where cap_weights' figures put it 2.4e-4 to 3.6e-4 inside. At the top nearly all of that comes from the sample's error line (x(0) 7.5e-4 low at x = 3 at tt), and at the bottom about half. map_fit and map_edges on the real integrator must hold these terms and edges inside the budget (step 8). The strays move nothing, as the differential integrator was chosen for: 10 fF on a single-ended Ck would move B by 0.04 (finding S1).
 
-The offset of x(0) comes from the sampling clock. A first version of the bench, and of the reference model, shorted Ci's plates there as the plan writes. Ci then leaves the clock with no charge while its plates must sit at the summing node and VCM, so the summing nodes take a common-mode step of Ci (VCM − VSUM) over all they hold on the first transfer, and the small differences between the halves turned it into an offset of 0.0026 to 0.0034 domain units (0.22 to 0.29 of the decode limit). Holding Ci's output plate at VCM and its summing plate at VSUM in the sampling clock leaves it the charge it has at x = 0, removes the step and brings the offset to 0.0005 to 0.0006. The switches of step 8 must reset Ci that way. The bits that differ from the model most likely come from the fit's residual, which the chaotic map amplifies by B each clock, so that late bits of an input that passes near θ can go either way.
+The error of x(0) lies on a straight line in x to within 5e-8 (+4.11e-4 − 3.86e-4 x at tt), and the error budget holds it as the sample's error line. Cs of P is the one capacitor without a partner that moves the other way, so φT steps the summing nodes' common mode, and the small differences between the halves turn that step into a differential error (finding U2). The sample_offset row takes its mean over the five inputs.
+
+A first version of the bench, and of the reference model, shorted Ci's plates in the sampling clock as the plan wrote. Ci then left the clock with no charge while its plates must sit at the summing node and VCM, so the summing nodes took a common-mode step of Ci (VCM − VSUM) over all they hold on the first transfer, and the small differences between the halves turned it into an offset of 0.0026 to 0.0034 domain units (0.22 to 0.29 of the decode limit, uncentred mapping). Holding Ci's output plate at VCM and its summing plate at VSUM in the sampling clock leaves it the charge it has at u = 0 and removes the step. The switches of step 8 must reset Ci that way.
 
 ### Faults
 

@@ -10,12 +10,12 @@ When a bench is over its line, it runs fewer conversions per run. It never runs 
 |---|---|---|---|
 | apt packages and both virtual environments, no pip cache | 3 | 47 | make and patch (4 s), `make venv` (43 s), at e118778 |
 | unit tests, own checks and build | 3 | 105 | `make unit` (90.2 s, 849 tests at e118778), `make check-centroid`, `make check-rings`, `make build`, `make check-figures` and `make check-ota` |
-| DRC, LVS and extraction of every cell, both configurations | 10 | 63 | inside the two whole runs at b318216: cap_array drc 7 s, lvs 3 s, pex 3 s, the gallery's 25 cells drc 16 s, lvs 17 s, pex 17 s |
-| gallery rows of signoff/primitives.toml | 3 | 224 | spec of the gallery's whole run at e118778 (67 items), over its line: the 30-sample rows of the eight pairs and four mirrors run 396 benches |
-| ota_dc, ota_settling, ota_offset, cap_weights and comparator, 3 corners and 30 samples | 5 | 97 | spec of the converter's whole run at e118778: cap_weights, array_map, ota_dc and ota_settling at 3 corners, ota_offset at 30 samples; no comparator yet |
-| convert, 3 corners by 3 thresholds | 12 | 0 | not built |
-| map_fit, wake and powerdown | 8 | 0 | not built |
-| faults | 6 | 21 inside the whole runs | ck_extra_unit, centroid_cut (9 s) and guard_ring_deleted (12 s), at b318216 |
+| DRC, LVS and extraction of every cell, both configurations | 4 | 63 | inside the two whole runs at b318216: cap_array drc 7 s, lvs 3 s, pex 3 s, the gallery's 25 cells drc 16 s, lvs 17 s, pex 17 s |
+| gallery rows of signoff/primitives.toml | 4 | 224 | spec of the gallery's whole run at e118778 (67 items): the 30-sample rows of the eight pairs and four mirrors run 396 benches |
+| ota_dc, ota_settling, ota_offset, cap_weights, array_map, comparator, mux and clocks benches, 3 corners and 30 samples | 6 | 97 | spec of the converter's whole run at e118778: cap_weights, array_map, ota_dc and ota_settling at 3 corners, ota_offset at 30 samples; no comparator, mux or clocks yet |
+| convert with wake, 3 corners by 3 thresholds, 3 inputs a run, 20 bits a conversion | 20 | 0 | not built |
+| map_fit and powerdown | 5 | 0 | not built |
+| faults | 5 | 21 inside the whole runs | ck_extra_unit, centroid_cut (9 s) and guard_ring_deleted (12 s), at b318216 |
 | total | 50 | 523 | whole `bash .ci/run` at e118778 (4 s, 43 s and 476 s as it printed them) |
 
 The whole run is the figure that counts. `bash .ci/run` on a clean clone of e1a741b, with a copy of shared/ beside it, an empty HOME, `PIP_NO_CACHE_DIR=1` and `taskset -c 0,1` (two cores of the 8-core development machine), took 61 s of wall time and 65 s of CPU time. Of that, `make test` took 20 s, and its `signoff run` 14 s, less than the 35 s that its groups took when each was run alone with `--only`. The first line of the table comes from the timings that .ci/run printed, and each other line was measured on its own in the same clone under `taskset -c 0,1` after that run. The install figure depends on how fast the package registry answers, and the measurement that this file held before, on a clean clone of 483e2db with an empty HOME, gave 70 s for `make venv`.
@@ -26,4 +26,6 @@ At 1955b05, which added the reference model and matplotlib to `.venv`, the same 
 
 ## What the lines allow
 
-The planning figure for the converter's transistor-level benches is 48 s of one core per 1.4 µs conversion, at a 1 ns step. The convert line of 12 minutes on two cores is 24 core-minutes, or 30 conversions, so each of the 9 runs (3 corners by 3 thresholds) gets three conversions, and the CI case list holds the three inputs per θ that the model shows closest to the limit. One wake run of four hard inputs costs about 230 s, so wake at 3 corners by 3 thresholds (34 core-minutes) does not fit in the 8 minutes that it shares with map_fit and powerdown. It will run fewer inputs per run, and the whole list runs with `make cases` outside CI.
+The planning figure for the converter's transistor-level benches is 48 s of one core per 1.4 µs conversion (14 clocks) at a 1 ns step. Every convert run starts at PD release, so each of its 9 runs (3 corners by 3 thresholds) also gives the wake time, and no separate wake bench runs in CI. Each run holds three inputs, a full-swing one first, and each conversion runs to 20 bits so that the estimator gets B to about 2e-4 from the corner's own runs (finding U4). Three inputs of 21 clocks in each of 9 runs are 567 clocks, or 32 core-minutes at the planning figure, which is 16 minutes of wall time on two cores. That leaves 4 minutes of the convert line for the start from PD release. The DRC, LVS and extraction line gave up 6 of its 10 minutes to convert, because it measures about one minute today. A bench over its line never runs fewer than three inputs per θ, fewer than 20 bits, or fewer corners or thresholds, and the whole case list runs with `make cases` outside CI.
+
+These lines follow the third revision of the plan. Before it, convert had 12 minutes for three corners by three thresholds at 13 bits, and wake had a bench of its own that shared 8 minutes with map_fit and powerdown. One wake run of four hard inputs costs about 230 s, so wake alone at 3 corners by 3 thresholds (34 core-minutes) did not fit there.

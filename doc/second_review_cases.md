@@ -6,6 +6,8 @@ Six cases were raised from a reading of the first, single-ended plan, with nothi
 
 which took 11 s on the development machine, and each case script also runs on its own. The perturbed single-ended map is written out in studies/review2/negbeta.py, and its constants, bound and decoder come from the reference model `sugarcells.model`, whose tests reproduce the nine bit sequences of Table 1 (section 5) of "Circuit Implementation of an A/D Converter Based on the Negative β-Map with a Discrete-Time Integrator". Unperturbed, the map gives a worst error of 0.167 of the decode_error limit at every θ. Errors are given as fractions of that limit and voltages at 0.3 V per domain unit. We sweep 300001 inputs over the domain and take the worst.
 
+We keep these runs as the record of that review, and they are not ported to the later plans. They run the single-ended, uncentred map of the first plan, so since the third revision centred the reference model's state (Vod = Vr (x − 3/2)) they decode with the model's `decode_uncentred`, the radix form of that uncentred map, and not with the converter's centred decoder. `run_all.py` gave the same figures on the working tree that centred the model as before it (0.167 of the limit unperturbed at every θ).
+
 Step numbers are those of the order of work in [design_review.rst](design_review.rst), whose table gives each case's severity and covering step. The second revision of the architecture took the rules below into the design itself: the fully differential integrator answers case 1, offset storage in the OTA case 2, VCM sampling in the sampling clock with one feedback factor for every transfer case 3, and START captured on a rising CLK edge case 4. The figures are those of the single-ended map at 0.3 V per unit and were not rerun for the differential integrator, whose domain unit the error budget will set.
 
 | case | verdict | part (step) | main figure |
