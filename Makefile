@@ -3,7 +3,7 @@
 #   make test   unit tests, then the same, then the checks on signoff's figures, then the gallery
 #   make gallery  build the gallery of primitives (MIM arrays, MOS devices, pairs, mirrors) and run its own sign-off
 #   make studies  the model studies, device figures and error budget, with their plots
-#   make gain-curve  the error budget's share of the OTA's gain curve, after make
+#   make bench-shares  the error budget's shares of the OTA's gain curve and settling spread, after make
 
 PYTHON ?= python3
 VENV := .venv
@@ -117,10 +117,12 @@ studies: $(VENV)/done
 	$(PY) studies/budget/cases.py
 	$(PY) studies/budget/plots.py
 
-# the share of the OTA's gain curve, from the ota_dc logs of the last signoff run
-.PHONY: gain-curve
-gain-curve: $(VENV)/done
+# the error budget's shares of the OTA's gain curve and of its settling spread, from the
+# ota_dc and ota_settling logs of the last signoff run
+.PHONY: bench-shares
+bench-shares: $(VENV)/done
 	$(PY) studies/budget/gain_curve.py build/signoff/negbeta_adc/spec
+	$(PY) studies/budget/settling_spread.py build/signoff/negbeta_adc/spec
 
 clean:
 	rm -rf build spec

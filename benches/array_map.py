@@ -1,24 +1,11 @@
 """array_map: the extracted cap_array in a differential integrator of ideal switches and amplifier.
 
-The array is wired as the voltage-mapping table of the integrator says and clocked through
-a sampling clock and 13 bit clocks at theta = 1.5 for a few inputs, both domain ends and the
-middle among them. The state is u = Vod / Vr, centred on the middle of the domain. From u at
-the end of every phiA we fit u(n+1) = high b(n) + low (1 - b(n)) - B u(n) by least squares,
-take the mean error of u(0) against x - 3/2 as the sample's offset, and count the bits that
-differ from the reference model, run on the fitted map from each measured x(0) and on the
-ideal map from each input. x = 3/2 lies on the threshold, so its first bit is a tie that the
-array's own error decides, and its count against the ideal map is printed but not summed. A
-second run adds 10 fF from every plate net to VSS, which a stray-insensitive integrator must
-not feel.
+A sampling clock and 13 bit clocks run at theta = 1.5 for a few inputs, and the centred map
+u(n+1) = high b(n) + low (1 - b(n)) - B u(n) is fitted to u = Vod / Vr at the end of every
+phiA. The bits are compared with the reference model on the fitted map and with the ideal
+map, and a second run with 10 fF on every plate net measures what strays move.
 
-In the sampling clock Ci's output plate is held at VCM and its summing plate at VSUM, the
-charge it holds at u = 0. Shorting its plates instead would step the summing nodes' common
-mode by Ci (VCM - VSUM) / (all they hold) on the first transfer, and the small differences
-between the halves of the extracted array turned that into 0.003 of a domain unit of
-offset. The ideal switches and the amplifier (gain 1e6) exist in this bench only.
-
-signoff runs it with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Outside signoff:
-    .venv/bin/python benches/array_map.py --header H --netlist N --dir D
+Outside signoff: .venv/bin/python benches/array_map.py --header H --netlist N --dir D
 """
 
 import argparse
@@ -99,6 +86,8 @@ def deck(header, netlist, names, stray_ff, outputs, m=MAPPING, inputs=INPUTS):
             "",
             f"* half {half.upper()}",
             f"sci_series_{half} ci_{half}_bot out_{half} nphic 0 ideal",
+            # Hold Ci at VCM and VSUM in phiC, the charge it has at u = 0. Shorting its plates stepped the
+            # summing nodes' common mode on the first transfer, about 0.003 units of offset on this array.
             f"sci_reset_{half} ci_{half}_bot vcm phic 0 ideal",
             f"ssum_reset_{half} {summing} vsum phic 0 ideal",
         ] + half_switches(half, m)

@@ -1,35 +1,11 @@
 """ota_dc: the OTA's differential open-loop DC gain at several points of its output range.
 
-A servo drives the gates GP and GN (the pins beside the offset-storage capacitors) with
-VCM +- F/2 and holds Vod = OUTP - OUTN at a target. It is a proportional and integral
-controller, F = KP e + I with dI/dt = KI e and e = target - Vod, so that it settles well
-within a plateau although the OTA's own open-loop pole is below 1 MHz. At each point of
-POINTS the target sits DELTA below and DELTA above the point for one plateau each, and
-the gain is the change of Vod over the change of F between the ends of the two
-plateaus, both read from the run (F from the servo's own state, so no node of 0.9 V
-has to be read to a microvolt). The points INSIDE span the domain's range, Vod = +-1.5 Vr
-(each output VCM +- 0.75 Vr), and the points BEYOND lie at +-3 Vr. The gain is that from
-the gates; in the integrator Cos and the gates' capacitance divide it by a few per cent
-more.
+A proportional and integral servo on the gates GP and GN holds Vod DELTA below and above each
+point, and the gain is the change of Vod over the change of the servo's drive. The bench also
+prints the current from VDD and IBIAS, the current in power-down, and the operating point at
+Vod = 0 that make check-ota reads.
 
-The switched-capacitor common-mode feedback runs its clocks CM1 and CM2 at 10 MHz until
-SETTLE, and then CM2 stays closed, so that Cc and Cr hold the charge they converged to
-and the run needs no clock edges. PD stays low. The operating point starts CMC at
-CMC_START, near its steady state, and the servo's integral at 0 (.ic): a run that began
-in power-down failed to converge at ss_cold, and one that left CMC where leakage put it
-failed at tt. IBIAS comes from a current source at VDD (ibias_ua of cells/ota.toml) whose
-current ends as the pin reaches VDD.
-
-It prints each point's gain and, over the points inside, gain_db (the least, the
-specification's figure), gain_db_max (the greatest, for the budget's upper bound) and
-gain_spread (1/A at the least gain less 1/A at the greatest, the budget's flatness
-figure). gain_db_beyond is the lesser gain of the two points beyond. The operating point
-of the input, cascode and load devices at Vod = 0 is printed for the hand calculation in
-sugarcells.checks.ota_hand.
-
-signoff runs it as `.venv/bin/python benches/ota_dc.py` with SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Outside signoff:
-    .venv/bin/python benches/ota_dc.py --header H --netlist N --dir D --vdd 1.8
+Outside signoff: .venv/bin/python benches/ota_dc.py --header H --netlist N --dir D --vdd 1.8
 """
 
 import argparse
@@ -57,8 +33,10 @@ POINTS = tuple(sorted(INSIDE + BEYOND))
 DELTA = 0.01
 SETTLE = 3e-6
 PLATEAU = 4e-6
+# the integral term lets the servo settle inside a plateau although the OTA's own pole lies below 1 MHz
 KP = 2e-3
-# CMC is held only by capacitors and leakage, so the operating point starts it near its steady state
+# CMC is held only by capacitors and leakage, so the operating point starts it near its steady state.
+# A run started in power-down failed to converge at ss_cold, and one that left CMC to leakage failed at tt.
 CMC_START = 0.65
 # the IBIAS source's current falls off over this much of the pin's distance from VDD (V)
 COMPLIANCE = 0.05

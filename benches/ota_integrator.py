@@ -1,36 +1,12 @@
-"""ota_settling and ota_offset: the OTA in the integrator's own feedback configuration.
+"""ota_settling and ota_offset: the OTA in the integrator with the extracted cap_array.
 
-The extracted cap_array (build/signoff/negbeta_adc/netlists/cap_array.spice, which
-signoff's extraction writes before the benches run) is wired as the integrator's
-voltage-mapping table says and as benches/array_map.py wires it, with the OTA of
-$SIGNOFF_NETLIST in place of the ideal amplifier. Ci's series switch is a transmission
-gate of nfet_01v8_lvt and pfet_01v8_lvt devices, 12.8 um each (the error budget's switch
-table), inside the loop; every other switch is ideal, and so is the comparator that
-decides the bits. The OTA's own switches (offset storage, common-mode feedback) are its
-transistors. A comparator input of COMPARATOR_F on each output stands for the
-comparator.
+The array is wired as benches/array_map.py wires it, with the OTA in place of the ideal
+amplifier and a transmission gate as Ci's series switch. settling compares the largest step
+of the map at 10 MHz with the same run clocked SLOW times slower, and offset reads x(0) at
+x = 3/2 with the OTA and again with an ideal amplifier.
 
-The sampling clock phiC lasts PRELUDE: the common-mode feedback converges, the OTA sits
-in unity gain behind its offset-storage capacitors (PHC), Ci's series switch is open,
-Ci's plates are held at VCM and VSUM and both summing nodes at VSUM. Then phiT moves the
-sample onto Ci and bit clocks follow at 10 MHz, each phiA 45 ns long. The state is
-u = Vod / Vr = x - 3/2 at the end of each phiA. CM2 closes with every phiA (phiT
-included) and CM1 with every phiB.
-
-    settling: AIN = VREFN, so u(0) = -3/2 and u(1) = +3/2, the largest step of the map.
-      phiT's clock lasts SLOW periods, so that u(0) has settled, and the step to u(1) is
-      made at 10 MHz. The same run is made again with every clock SLOW times longer, and
-      the settling error is (u(1) at 10 MHz - u(1) slow) / slow step. A step from x = 1
-      (u from -1/2 to -1/6) is printed beside it for information.
-    offset: AIN = VREFN + 1.5 Vr, so x = 3/2 and u(0) = 0, where the common gain factor
-      scales nothing, and x0 = u(0) is printed. Under signoff's mismatch samples its spread
-      is the converter's offset after the OTA has stored its own. The same deck with an
-      ideal amplifier in the OTA's place gives the array's own part, x0_array, and x0_ota
-      is the difference.
-
-signoff runs it as `.venv/bin/python benches/ota_integrator.py settling|offset` with
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Outside signoff add
---header H --netlist N --dir D --vdd V [--array PATH].
+Outside signoff:
+    .venv/bin/python benches/ota_integrator.py settling|offset --header H --netlist N --dir D --vdd 1.8 [--array PATH]
 """
 
 import argparse
@@ -63,7 +39,9 @@ PARAMS = ROOT / "cells/ota.toml"
 PERIOD = 100e-9
 PRELUDE = 2e-6
 CLOCKS = 2
+# phiT's clock in the settling run, and every clock of the slow run, lasts SLOW periods
 SLOW = 10
+# the comparator's input on each output (fF)
 COMPARATOR_F = 30
 SERIES_W = 12.8
 # CMC is held only by capacitors and leakage, so the operating point starts it near its steady state.

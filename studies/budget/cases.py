@@ -1,12 +1,9 @@
 """Case lists of the convert bench, tests/cases/convert.csv for CI and convert_all.csv for make cases.
 
-We run the model converter with every static error of the budget at its target, in every
-combination of signs and at both ends of the gain window, and decode radix-only with B from
-the estimator as errors.py does. The inputs with the largest worst error over that set at
-each theta are the hard cases. Both domain ends and the inputs of Table 1 are added, and
-every listed input is converted at every theta, because the estimator needs each input at
-all three thresholds. Every convert run starts at PD release, so each theta's list opens
-with a full-swing wake input, as OPENING says.
+The model converter runs with every static error of the budget at its target, in every
+combination of signs and at both ends of the gain window, and the inputs with the largest
+worst error at each theta are the hard cases. Every listed input is converted at every theta,
+and each theta's list opens as OPENING says.
 
 Run from the repository root: .venv/bin/python studies/budget/cases.py
 """

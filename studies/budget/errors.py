@@ -1,12 +1,10 @@
 """Shares of the decode_error limit, each source alone, on the reference model.
 
+A share is the worst decode error over the grid and the three thresholds, with B from the
+estimator, less the same figure without the source. A signed source runs in both signs, and
+the OTA's gain curve has a script of its own (gain_curve.py).
+
 Run from the repository root: .venv/bin/python studies/budget/errors.py [--side N] [--vr V]
-A share is the worst |decoded - input| over 3001 inputs and the three thresholds, as a
-fraction of the limit, less the same figure without the source. The decoder is radix-only
-and takes B from the estimator, fed with conversions of 30 held inputs at the three
-thresholds, each run to 20 bits as the convert bench runs them. A signed source is run
-with both signs and the worse is kept. The OTA's gain curve has a script of its own
-(gain_curve.py), because it needs the gain points that signoff printed.
 """
 import sys
 from pathlib import Path

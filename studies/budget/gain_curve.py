@@ -1,17 +1,12 @@
 """Share of the decode limit taken by the OTA's gain curve, from the points that ota_dc printed.
 
-Run from the repository root, after signoff has run ota_dc at every corner:
+1/A of each corner, linear between the points and scaled to the integrator's real feedback
+factor, goes into Converter's gain_curve. The share is the worst error after estimation less
+that of the same converter with 1/A fixed at its value at Vod = 0.
 
+Run from the repository root after signoff has run ota_dc at every corner (SPECDIR defaults
+to signoff's spec folder):
     .venv/bin/python studies/budget/gain_curve.py [SPECDIR] [--vr V] [--spread S]
-
-SPECDIR defaults to build/signoff/negbeta_adc/spec, where signoff keeps each corner's
-output in ota_dc/CORNER/command.log. 1/A is interpolated linearly between the printed
-points and taken at the level each transfer settles to (Converter's gain_curve), and the
-share is the worst error after estimation less that of the same converter with 1/A fixed at
-its value at Vod = 0. The summing node's stray lowers the integrator's feedback factor from
-the array's 3/29 to DESIGN["feedback_real"], so 1/A is scaled by their ratio, which gives the
-common factor g of the real integrator. --spread S also runs each corner's curve with its
-change over the domain's range scaled to S, the line that ota_gain_spread is judged against.
 """
 import math
 import re

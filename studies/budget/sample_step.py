@@ -1,19 +1,11 @@
-"""Share of the decode limit taken by the sample's gain and offset error, the common-mode step on phiT among it.
+"""Share of the decode limit taken by the sample's error line.
 
-Run from the repository root, with one of
+The error of x(0), the common-mode step on phiT among it, is taken as a straight line in x.
+It runs in both signs and scaled with Vr, and the share is taken after estimation at both
+ends of the gain window.
 
-    .venv/bin/python studies/budget/sample_step.py
-    .venv/bin/python studies/budget/sample_step.py --line OFFSET SLOPE
-    .venv/bin/python studies/budget/sample_step.py --from OUTPUT
-    .venv/bin/python studies/budget/sample_step.py --per-volt K
-
-Each takes the error of x(0) as OFFSET + SLOPE x in domain units at Vr = 0.2 V: by default
-design.py's line from the extracted array, with --line the one given, and with --from the one
-that studies/ota/sample_common_mode.py printed ("straight line: error = OFFSET SLOPE x, ...").
---per-volt K stands for K units of x(0) per volt of the Cs plates' common-mode step, which is
-(VCM - AIN)/2 because only Cs of P moves. The line runs in both signs, scaled with --vr. The error
-is common to every threshold, so the estimator does not see it, and the share is taken after
-estimation at both ends of the gain window.
+Run from the repository root:
+    .venv/bin/python studies/budget/sample_step.py [--line OFFSET SLOPE | --from OUTPUT | --per-volt K] [--vr V]
 """
 import math
 import re

@@ -48,7 +48,7 @@ def main(argv):
     axis.axvline(bench.PHI_A[1] * bench.PERIOD * 1e9, color="grey", linewidth=0.8)
     axis.set_xlabel("time from the start of the first bit clock (ns)")
     axis.set_ylabel("u = Vod / Vr")
-    axis.set_title("OTA in the integrator, u(0) = -3/2 to u(1) = +3/2; dotted: the slow run's u(1)")
+    axis.set_title("OTA in the integrator, u from -3/2 to +3/2 (dotted: the slow run's u(1))")
     axis.legend()
     figure.tight_layout()
     figure.savefig(ROOT / "doc/ota_settling.png", dpi=100)

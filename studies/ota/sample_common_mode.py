@@ -1,19 +1,11 @@
 """The sample's gain and offset error on the extracted array under the centred table.
 
-    .venv/bin/python studies/ota/sample_common_mode.py
+array_map's deck runs at tt for the inputs of INPUTS, and a straight line is fitted to the
+error of x(0), its slope the sample's gain error and its value at x = 0 the offset error. A
+second wiring, where both halves' Cs sample VCM, gives the error at x = 1/2 without the
+common-mode step on phiT.
 
-Cs is the one capacitor whose halves do not move in opposite directions, so phiT steps the
-summing nodes' common mode by about (VCM - AIN) Cs / (2 Ctot), and any difference between
-the extracted halves turns that into a differential error that is linear in x. This study
-runs array_map's deck (ideal switches and amplifier) at tt on the extracted array for the
-inputs of INPUTS and prints the error of x(0) at each, and a straight line fitted to the
-errors: its slope is the sample's gain error and its value at x = 0 the offset error. A
-second wiring, where both halves' Cs sample VCM, stands for x = 1/2 with Cs still on phiT,
-so that the summing nodes take no common-mode step, and its error is printed beside them.
-
-It reads build/signoff/negbeta_adc/netlists/cap_array.spice and the header that signoff
-wrote for array_map at tt, and works in build/studies/sample_common_mode. A missing file or
-a failed run stops it with an error.
+Run from the repository root after signoff: .venv/bin/python studies/ota/sample_common_mode.py
 """
 
 import sys

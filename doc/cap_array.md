@@ -86,7 +86,7 @@ Magic's full rules check capm.11 with capm.2b as 1.34 µm from capm to any met3 
 
 ## Results
 
-The rows of the array were last run on the working tree on 239408c with the centred mapping. cap_weights ran with signoff sim at the three corners and over 30 mismatch samples at tt:
+The rows of the array were last run on the working tree on 239408c with the centred mapping, which was committed as d70447c. cap_weights ran with signoff sim at the three corners and over 30 mismatch samples at tt:
 
     signoff sim signoff/negbeta_adc.toml cap_weights --samples 0 -j 2 --out build/edges/corners
     signoff sim signoff/negbeta_adc.toml cap_weights --samples 30 --corner tt -j 2 --out build/edges/samples

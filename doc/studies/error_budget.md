@@ -7,12 +7,13 @@ The figures come from these scripts, run from the repository root:
     .venv/bin/python studies/budget/errors.py       # error shares and noise, about 4 min
     .venv/bin/python studies/budget/gain_curve.py   # the OTA's gain curve, from signoff's ota_dc logs
     .venv/bin/python studies/budget/sample_step.py  # the sample's error line
+    .venv/bin/python studies/budget/settling_spread.py  # the OTA's settling spread, from signoff's ota_settling logs
     .venv/bin/python studies/budget/columns.py      # OTA, switch, current, leakage and row targets
     .venv/bin/python studies/budget/cases.py        # convert case lists, about 90 s
     .venv/bin/python studies/budget/plots.py        # estimator_bits.png and edge_error.png, about 2 min
     .venv/bin/python studies/devices/run.py         # device figures, see device_figures.md
 
-errors.py and columns.py take `--vr V` and `--side N`, gain_curve.py and sample_step.py `--vr V`. The design choices that the scripts share are in studies/budget/design.py. Every figure below was run on the working tree on 239408c with the centred mapping. The OTA's gain points and the extracted array's sample errors are those that signoff printed on the same tree (build/signoff/negbeta_adc/spec/ota_dc and array_map).
+errors.py and columns.py take `--vr V` and `--side N`, gain_curve.py and sample_step.py `--vr V`. sample_step.py takes the extracted array's line from design.py unless `--line OFFSET SLOPE` gives another or `--from FILE` reads the one that studies/ota/sample_common_mode.py printed. With `--per-volt K` it takes K units of x(0) a volt of the Cs plates' common-mode step, which is (VCM − AIN)/2 because only Cs of P moves. The design choices that the scripts share are in studies/budget/design.py. Every figure below was run on the working tree on 239408c with the centred mapping, which was committed as d70447c. The OTA's gain points and the extracted array's sample errors are those that signoff printed on the same tree (build/signoff/negbeta_adc/spec/ota_dc and array_map).
 
 ## Design point
 
@@ -71,6 +72,16 @@ Under mismatch the margins move with Ck against Ci and with Cs, Cf0 and Cf1 agai
 ### Settling
 
 Linear settling scales every transfer by one factor and the estimator takes it into B, so the settling error need not be small, only common to every step. We ask for 1 % at the end of a 40 ns φA with no slewing, which sets τ = 8.7 ns. A settling error that changes with the step acts like the gain curve above, so the difference between the settling errors of the largest and of a small step should stay below 5e-4 (5e-5 / f).
+
+`.venv/bin/python studies/budget/settling_spread.py` (or `make bench-shares`) prices that difference from ota_settling's two steps at each corner, the largest (u from −3/2 to +3/2) and a small one (u from −1/2 to −1/6). Each transfer of the budget's converter at 60 dB falls short of its step by an error taken linear in the size of the step through those two points, and the share is the worst error after estimation less that with the largest step's error for every step. Run on the ota_settling logs of the clean-clone `make test` of d70447c, it gives:
+
+| corner | error of the largest step | of the small step | difference | share |
+|---|---|---|---|---|
+| tt | −0.697 % | −0.650 % | 4.7e-4 | 0.054 |
+| ss_cold | −0.622 % | −0.463 % | 1.59e-3 | 0.151 |
+| ff_hot | −0.851 % | −0.779 % | 7.1e-4 | 0.078 |
+
+A difference of 5e-4 costs about 0.05, as the line assumed. The OTA schematic misses the line at ss_cold and ff_hot, and at ss_cold its 0.151 would take all that the static shares leave. Two steps are all that the bench prints, so the line through them is an assumption. The miss stands in signoff/pending (miss:ota_settling_spread), and the OTA's next issue must bring the small step's error towards the large one's.
 
 ## Noise
 
@@ -203,7 +214,7 @@ The lvt pfets hold the whole row in their hands. At 418 nA per µm, 1 % of their
 | greatest OTA gain | ≤ 76.7 dB at every corner | the edge margins' 3σ at f = 0.1034 | design.py gain_high |
 | ota_gain_spread | 1/A changing by at most 5e-5 over Vod = ±0.3 V | share 0.05 | gain_curve.py |
 | ota_settling | ≤ 1e-2 at the end of φA, largest step, every corner | τ = 8.7 ns, linear part taken by the estimator | columns.py |
-| settling spread | largest against a small step within 5e-4 | acts like the gain curve | errors.py |
+| settling spread | largest against a small step within 5e-4 | acts like the gain curve, share about 0.05 | settling_spread.py |
 | OTA gm | ≥ 0.565 mS a side at every corner | τ with a 507 fF load | columns.py |
 | ota_offset | \|u(0)\| ≤ 0.0015 units at 3σ at x = 3/2 (30 µV at the OTA) | share 0.082, x(0) = (1 + 26/3) Vos/Vr | errors.py |
 | comparator | offset storage, comparator_offset ≤ 0.3 mV at 3σ (0.0015 units) | a plain latch takes 0.54 to 2.27 of the limit | errors.py |
