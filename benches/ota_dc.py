@@ -35,6 +35,7 @@ SETTLE = 3e-6
 PLATEAU = 4e-6
 # the integral term lets the servo settle inside a plateau although the OTA's own pole lies below 1 MHz
 KP = 2e-3
+KI = 1e4
 # CMC is held only by capacitors and leakage, so the operating point starts it near its steady state.
 # A run started in power-down failed to converge at ss_cold, and one that left CMC to leakage failed at tt.
 CMC_START = 0.65
@@ -43,7 +44,6 @@ COMPLIANCE = 0.05
 # the target moves in a ramp, because a step of it through KP failed to converge at ff_hot
 RAMP = 200e-9
 NOISE_CURRENT = 1e-12
-KI = 1e4
 # devices whose operating point the hand calculation reads, on the side of OUTN
 OP_DEVICES = {
     "input": ("xminput_p", "nfet"),
@@ -56,6 +56,11 @@ FIGURES = ("gm", "gds", "gmbs", "id")
 
 class BenchError(Exception):
     pass
+
+
+def ibias_source(ibias):
+    """IBIAS from VDD, whose current ends as the pin reaches VDD, as every OTA bench draws it."""
+    return f"bibias vdd ibias i = {ibias:g} * tanh(max(v(vdd, ibias), 0) / {COMPLIANCE})"
 
 
 def targets():
@@ -100,7 +105,7 @@ def deck(header, netlist, vdd, ibias, output, op_output, current_output):
         f"vvdd vdd 0 {vdd}",
         f"vvcm vcm 0 {VCM}",
         "* IBIAS from VDD, whose current ends as the pin reaches VDD",
-        f"bibias vdd ibias i = {ibias:g} * tanh(max(v(vdd, ibias), 0) / {COMPLIANCE})",
+        ibias_source(ibias),
         "cibias ibias 0 10f",
         "vpd pd 0 0",
         f"vpdb pd_b 0 {vdd}",
@@ -152,7 +157,7 @@ def powerdown_deck(header, netlist, vdd, ibias, output):
         f"xdut {' '.join(nodes[name] for name in PORTS)} {CELL}",
         f"vvdd vdd 0 {vdd}",
         f"vvcm vcm 0 {VCM}",
-        f"bibias vdd ibias i = {ibias:g} * tanh(max(v(vdd, ibias), 0) / {COMPLIANCE})",
+        ibias_source(ibias),
         f"vpd pd 0 {vdd}",
         "vpdb pd_b 0 0",
         "vinp inp vcm 0",

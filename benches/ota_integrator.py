@@ -18,7 +18,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from ota_dc import CMC_START, ibias_source  # noqa: E402
 from sugarcells.integrator import GROUPS, HALVES, comparator, controls, half_switches, levels, runs  # noqa: E402
 from sugarcells.model import Mapping  # noqa: E402
 from sugarcells.params import ParameterError, load  # noqa: E402
@@ -44,11 +46,10 @@ SLOW = 10
 # the comparator's input on each output (fF)
 COMPARATOR_F = 30
 SERIES_W = 12.8
-# CMC is held only by capacitors and leakage, so the operating point starts it near its steady state.
-# The gates GP and GN start at VCM, where the OTA's power-down switches leave them: their common
-# mode follows the outputs' only through the storage switches, slowly at ss_cold, and a start
-# elsewhere (0.18 V above VCM at the end of a 2 us sampling clock at ss_cold) biased the pair wrongly.
-CMC_START = 0.65
+# CMC starts where ota_dc starts it, and the gates GP and GN at VCM, where the OTA's power-down
+# switches leave them. Their common mode follows the outputs' only through the storage switches,
+# slowly at ss_cold, and a start elsewhere (0.18 V above VCM at the end of a 2 us sampling clock
+# at ss_cold) biased the pair wrongly.
 # phases inside each clock, as fractions of PERIOD: phiA, then phiB (early), the strobe and late phiB
 PHI_A = (0.02, 0.47)
 PHI_B = (0.52, 0.97)
@@ -133,7 +134,7 @@ def deck(header, netlist, array, array_ports, vdd, ibias, clocks, inputs, output
         start_point = []
     else:
         amplifier = [f"xota {' '.join(ota[name] for name in OTA_PORTS)} {CELL}",
-                     f"bibias vdd ibias i = {ibias:g} * tanh(max(v(vdd, ibias), 0) / 0.05)",
+                     ibias_source(ibias),
                      "cibias ibias 0 10f",
                      "vpd pd 0 0",
                      f"vpdb pd_b 0 {vdd}"]
