@@ -9,7 +9,10 @@ severity, the fix that the design now carries (or why there is none), the test
 or run that covers it today, and the step of the order of work that will cover
 it where nothing does yet.
 
-The severities of the T and U findings are the reviewer's. The others are ours,
+Figures quoted for the U findings come from the runs that doc/ota.md,
+doc/cap_array.md and doc/studies/error_budget.md name, all on the tree
+committed as d70447c. The severities of the T and U findings are the
+reviewer's. The others are ours,
 graded by what the failing case does:
 
 - high: a built part would miss a binding row of the specification, or cannot

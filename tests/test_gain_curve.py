@@ -110,7 +110,7 @@ def test_three_points_are_the_least(tmp_path):
 def test_unparsed_gain_line_fails_with_its_line(tmp_path, line):
     path = tmp_path / "command.log"
     path.write_text(points_text([(-0.3, 71.0), (0.0, 72.0), (0.15, 71.5)]) + line + "\n")
-    with pytest.raises(CurveError, match=f"{path}:4: unparsed gain line"):
+    with pytest.raises(CurveError, match=f"{path}:4: unparsed line"):
         read_points(path)
 
 

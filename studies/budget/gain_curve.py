@@ -20,10 +20,9 @@ sys.path.insert(0, str(ROOT))
 
 from studies.budget.design import DESIGN, budget_converter  # noqa: E402
 from studies.budget.errors import options, worst  # noqa: E402
+from studies.budget.logs import CORNERS, SPEC, LogError, matches  # noqa: E402
 from sugarcells.model import feedback_factor  # noqa: E402
 
-SPEC = ROOT / "build" / "signoff" / "negbeta_adc" / "spec"
-CORNERS = ("tt", "ss_cold", "ff_hot")
 LOG = "ota_dc/{corner}/command.log"
 POINT = re.compile(r"gain at Vod ([+-]?\d+(?:\.\d+)?) V: ([+-]?\d+(?:\.\d+)?) dB")
 LEAST_POINTS = 3
@@ -31,22 +30,14 @@ LEAST_POINTS = 3
 RANGE = 1.5
 
 
-class CurveError(Exception):
+class CurveError(LogError):
     pass
 
 
 def read_points(path):
     """(Vod, 1/A) pairs of one ota_dc log, sorted by Vod."""
-    path = Path(path)
-    if not path.is_file():
-        raise CurveError(f"{path} is missing")
     points = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith("gain at"):
-            continue
-        match = POINT.fullmatch(line.strip())
-        if not match:
-            raise CurveError(f"{path}:{number}: unparsed gain line {line!r}")
+    for number, match in matches(path, "gain at", POINT, CurveError):
         vod, decibels = float(match.group(1)), float(match.group(2))
         if vod in points:
             raise CurveError(f"{path}:{number}: a second gain at Vod {vod:+.2f} V")

@@ -17,28 +17,19 @@ sys.path.insert(0, str(ROOT))
 
 from studies.budget.design import DESIGN, gain_high, sample_line  # noqa: E402
 from studies.budget.errors import converter_run, options, worst  # noqa: E402
+from studies.budget.logs import NUMBER, LogError, matches  # noqa: E402
 
-NUMBER = r"[+-]?\d+(?:\.\d+)?(?:e[+-]?\d+)?"
 LINE = re.compile(rf"straight line: error = ({NUMBER}) ({NUMBER}) x(?:,.*)?")
 
 
-class StepError(Exception):
+class StepError(LogError):
     pass
 
 
 def read_line(path):
     """(offset, slope) of the one straight-line fit in a sample_common_mode output."""
-    path = Path(path)
-    if not path.is_file():
-        raise StepError(f"{path} is missing")
-    found = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith("straight line:"):
-            continue
-        match = LINE.fullmatch(line.strip())
-        if not match:
-            raise StepError(f"{path}:{number}: unparsed line {line!r}")
-        found.append((float(match.group(1)), float(match.group(2))))
+    found = [(float(match.group(1)), float(match.group(2)))
+             for _, match in matches(path, "straight line:", LINE, StepError)]
     if len(found) != 1:
         raise StepError(f"{path}: {len(found)} straight-line fits, not one")
     return found[0]

@@ -3,7 +3,7 @@
 Each transfer settles to 1 - eps(step) of its step, with eps linear in |step| through the
 largest step (u from -3/2 to +3/2) and the small one (u from -1/2 to -1/6) that ota_settling
 printed at each corner, and the share is taken after estimation against a constant eps.
-Outside signoff: .venv/bin/python studies/budget/settling_spread.py [SPECDIR]
+Run from the repository root after signoff: .venv/bin/python studies/budget/settling_spread.py [SPECDIR]
 """
 import re
 import sys
@@ -16,34 +16,25 @@ sys.path.insert(0, str(ROOT))
 
 from studies.budget.design import budget_converter  # noqa: E402
 from studies.budget.errors import options, worst  # noqa: E402
+from studies.budget.logs import CORNERS, NUMBER, SPEC, LogError, matches  # noqa: E402
 from sugarcells.model import MIDDLE, check_length, check_theta  # noqa: E402
 
-SPEC = ROOT / "build" / "signoff" / "negbeta_adc" / "spec"
-CORNERS = ("tt", "ss_cold", "ff_hot")
 LOG = "ota_settling/{corner}/command.log"
-FIGURE = re.compile(r"(settling_error_signed|settling_error_small) = ([+-]?\d+(?:\.\d+)?(?:e[+-]?\d+)?)")
+FIGURE = re.compile(rf"(settling_error_signed|settling_error_small) = ({NUMBER})")
 
 # the two steps of the bench, in domain units
 LARGE_STEP = 3.0
 SMALL_STEP = 1 / 3
 
 
-class SpreadError(Exception):
+class SpreadError(LogError):
     pass
 
 
 def read_errors(path):
     """(error of the largest step, error of the small one), signed, from one ota_settling log."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpreadError(f"{path} is missing")
     found = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith(("settling_error_signed", "settling_error_small")):
-            continue
-        match = FIGURE.fullmatch(line.strip())
-        if not match:
-            raise SpreadError(f"{path}:{number}: unparsed line {line!r}")
+    for number, match in matches(path, ("settling_error_signed", "settling_error_small"), FIGURE, SpreadError):
         if match.group(1) in found:
             raise SpreadError(f"{path}:{number}: a second {match.group(1)}")
         found[match.group(1)] = float(match.group(2))

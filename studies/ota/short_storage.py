@@ -1,15 +1,11 @@
 """Offset storage in a short sampling clock: u(0) at x = 3/2 with PHC high for SHORT only, against the benches' 2 us.
 
-    .venv/bin/python studies/ota/short_storage.py
+The offset bench's deck runs as it is and again with PHC closed only for the last SHORT of
+the sampling clock, the OTA open-loop before it, on the headers of signoff's last run (the
+three corners of ota_settling and the first three samples of ota_offset), and u(0) of both and
+their difference are printed.
 
-benches/ota_integrator.py gives the OTA a sampling clock of 2 us, in which the common-mode
-feedback converges and the OTA stores its offset. The converter's phiC is far shorter. This
-study runs the offset bench's deck as it is and again with PHC closed only for the last
-SHORT of the sampling clock, so that the OTA is open-loop before it, and prints u(0) of both
-(the offset bench's x0, at x = 3/2) and their difference. It reads the headers that signoff wrote for the benches in its last
-run (the three corners of ota_settling and the first three mismatch samples of ota_offset),
-the OTA's schematic build/netlists/ota.spice and the extracted array, and works in
-build/studies/short_storage. A missing file or a failed run stops it with an error.
+Run from the repository root after signoff: .venv/bin/python studies/ota/short_storage.py
 """
 
 import sys

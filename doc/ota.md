@@ -68,7 +68,7 @@ The settling error of a small step differs from that of the largest step by more
 
 ota_offset over 30 mismatch samples at tt gave x(0) − 3/2 at x = 3/2 with a mean of 1.4e-5 units and σ = 6.31e-4, so mean ± 3σ runs from −1.88e-3 to +1.91e-3 against the row's ±1.5e-3. The same samples with an ideal amplifier (x0_array) give a mean of −1.84e-4 and σ = 6.23e-4, and the difference that is the OTA's own (x0_ota) a mean of 1.98e-4 and σ = 3.24e-4, which is inside the row at ±3σ (−7.7e-4 to +1.17e-3). At x = 3/2 Cf0 delivers 2 units, Cf1 −3 and Cs +1, and these cancel only for exact ratios, so the array's part is the input offset that the MIM mismatch of those three groups gives. The RSS of their unit spreads at 8 µm, σu sqrt(3)/3 for Cs, σu sqrt(12)/6 for Cf0 and σu sqrt(18)/6 for Cf1 with σu = 4.7e-3/8.15, is 6.2e-4, as measured. The error budget counts this in its capacitor mismatch share (finding U6), and the row, as the plan defines it, reads it again. The row stays open with these figures. At AIN = VREFN, where the second revision measured it, the centred map reads u(0) = −3/2 and the figure would carry 1.5 (1 − g) (finding U3).
 
-`.venv/bin/python studies/ota/sample_common_mode.py` runs array_map's deck (ideal switches and amplifier, no mismatch) at tt on the extracted array and the header that signoff wrote for array_map, so signoff must have run first. On the header and extracted array of the same run it gives the array's own error of x(0):
+`.venv/bin/python studies/ota/sample_common_mode.py` runs array_map's deck (ideal switches and amplifier, no mismatch) at tt on the extracted array and the header that signoff wrote for array_map, so signoff must have run first. On the header and extracted array of `make` on the working tree that was committed as d70447c (the clean clone's array_map prints the same errors at 0, 0.4, 1.5 and 3) it gives the array's own error of x(0):
 
 | x | 0 | 0.4 | 1.5 | 2.2 | 3 |
 |---|---|---|---|---|---|
@@ -104,6 +104,6 @@ A first storage switch, a transmission gate of 2 µm lvt devices, gave most of t
 
 - The layout, and every figure on an extracted OTA (step 7).
 - A noise figure of the OTA: the budget's 0.80 mV of transfer noise assumes the OTA adds half as much again as kT/C, and no noise run was made.
-- The storage switch in the converter's own clocks. The benches' sampling clock lasts 2 µs. `.venv/bin/python studies/ota/short_storage.py` reruns the offset deck with PHC closed only for the last 87 ns, the OTA open-loop before that. It moved x(0) by at most 8.3e-5 units over the three corners and three mismatch samples at tt, with the headers of the make test run at e118778. At x = 3/2 under the centred table it moved x(0) by at most 2.1e-5 units, with the headers of the run named at the top. The clocks issue must still show the storage in the converter's real φC, with the state that a conversion leaves.
+- The storage switch in the converter's own clocks. The benches' sampling clock lasts 2 µs. `.venv/bin/python studies/ota/short_storage.py` reruns the offset deck with PHC closed only for the last 87 ns, the OTA open-loop before that. It moved x(0) by at most 8.3e-5 units over the three corners and three mismatch samples at tt, with the headers of the make test run at e118778. At x = 3/2 under the centred table it moved x(0) by at most 2.1e-5 units, with the headers of `make` on the working tree that was committed as d70447c. The clocks issue must still show the storage in the converter's real φC, with the state that a conversion leaves.
 - Wake: after power-down the feedback starts with CMC at VSS, and the outputs rise to VDD. In the settling runs of attempt 6, which started that way, it converged to within 10 mV of VCM in about 1.5 µs at all three corners. With the 2 × 2 µm capacitors of the kept design (attempt 8), the output common mode was still 13 to 20 mV above VCM after 2 µs. The committed benches start CMC at 0.65 V instead. This start-up counts in the 5 µs wake time, and no wake bench measures it yet.
 - The crossings.
