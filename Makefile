@@ -3,7 +3,7 @@
 #   make test   unit tests, then the same, then the checks on signoff's figures, then the gallery
 #   make gallery  build the gallery of primitives (MIM arrays, MOS devices, pairs, mirrors) and run its own sign-off
 #   make studies  the model studies, device figures and error budget, with their plots
-#   make bench-shares  the error budget's shares of the OTA's gain curve and settling spread, after make
+#   make bench-shares  the error budget's shares of the OTA's gain curve and settling, after make
 
 PYTHON ?= python3
 VENV := .venv
@@ -71,12 +71,14 @@ gallery: $(GALLERY_GDS) $(GALLERY_NETLISTS)
 unit: $(VENV)/done $(VENV_HDL21)/done
 	$(PY) -m pytest -q tests
 
-# the bench's figures at tt: Ci and Ck against the kit's capacitance per area,
-# and every plate figure against a sum over the extracted netlist
+# the bench's figures at tt: Ci and Ck against the kit's capacitance per area, every plate
+# figure against a sum over the extracted netlist, and array_input's errors over the samples
+# against the model on cap_weights' group weights of the same samples
 TT_LOG := build/signoff/negbeta_adc/spec/cap_weights/tt/run.log
 check-figures: $(VENV)/done
 	$(PY) -m sugarcells.checks.hand_capacitance $(TT_LOG) cells/cap_array.toml
 	$(PY) -m sugarcells.checks.netlist_sum $(TT_LOG) build/signoff/negbeta_adc/netlists/cap_array.spice cells/cap_array.toml
+	$(PY) -m sugarcells.checks.input_mismatch build/signoff/negbeta_adc/spec --samples 30
 
 # the OTA benches' figures: the greatest gain against the error budget at every corner, the
 # gain and settling at tt against hand calculations, the currents beside the budget's
@@ -117,12 +119,12 @@ studies: $(VENV)/done
 	$(PY) studies/budget/cases.py
 	$(PY) studies/budget/plots.py
 
-# the error budget's shares of the OTA's gain curve and of its settling spread, from the
-# ota_dc and ota_settling logs of the last signoff run
+# the error budget's shares of the OTA's gain curve and of its settling beyond a common factor,
+# from the ota_dc and ota_settling logs of the last signoff run
 .PHONY: bench-shares
 bench-shares: $(VENV)/done
 	$(PY) studies/budget/gain_curve.py build/signoff/negbeta_adc/spec
-	$(PY) studies/budget/settling_spread.py build/signoff/negbeta_adc/spec
+	$(PY) studies/budget/settling.py build/signoff/negbeta_adc/spec
 
 clean:
 	rm -rf build spec

@@ -9,6 +9,8 @@ Outside signoff: .venv/bin/python benches/array_map.py --header H --netlist N --
 """
 
 import argparse
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -16,8 +18,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sugarcells.integrator import GROUPS, HALVES, comparator, controls, half_switches, levels, runs  # noqa: E402
-from sugarcells.model import MIDDLE, Converter, Mapping, encode  # noqa: E402
+from sugarcells.integrator import GROUPS, HALVES, PERIOD, SPLIT, comparator, controls, half_switches, levels, runs  # noqa: E402
+from sugarcells.model import MIDDLE, S, Converter, Mapping, encode  # noqa: E402
 from sugarcells.spice import SpiceError, run, signoff_options, signoff_paths, subckt  # noqa: E402
 
 CELL = "cap_array"
@@ -28,11 +30,14 @@ STRAY_FF = 10.0
 GAIN = 1e6
 
 MAPPING = Mapping(vcm=0.9, vr=0.2, vsum=0.5)
-PERIOD = 100e-9
 
-# sample times inside each clock, from its start
-SETTLED = 47e-9  # end of phiA
-DECIDED = 60e-9  # after the strobe
+# sample times inside each clock, from its start: the end of phiA, and the start of late phiB,
+# when the latch has decided
+SETTLED = SPLIT.phia[1] * PERIOD
+DECIDED = SPLIT.late[0] * PERIOD
+
+# the sample-only run stops after phiA of phiT has ended and before phiB begins
+SAMPLE_STOP = PERIOD + (SPLIT.phia[1] + SPLIT.phib[0]) / 2 * PERIOD
 
 
 class BenchError(Exception):
@@ -47,8 +52,14 @@ def check_ports(names):
         raise BenchError(f"{CELL} lacks the ports {', '.join(missing + ([] if 'VSS' in names else ['VSS']))}")
 
 
-def deck(header, netlist, names, stray_ff, outputs, m=MAPPING, inputs=INPUTS):
-    """The ngspice deck of one run over every input."""
+def clock_pulse(phase):
+    """A pulse at 1 during phase of every clock after the sampling clock, with 0.1 ns edges."""
+    begin, end = (fraction * PERIOD * 1e9 for fraction in phase)
+    return f"pulse(0 1 {PERIOD * 1e9 + begin:g}n 0.1n 0.1n {end - begin:g}n {PERIOD * 1e9:g}n)"
+
+
+def deck(header, netlist, names, stray_ff, outputs, m=MAPPING, inputs=INPUTS, stop=None):
+    """The ngspice deck of one run over every input, to the end of the last bit clock or to stop (s)."""
     nodes = ["0" if name == "VSS" else name.lower() for name in names]
     lines = [
         "* array_map: cap_array in an ideal differential integrator",
@@ -61,10 +72,8 @@ def deck(header, netlist, names, stray_ff, outputs, m=MAPPING, inputs=INPUTS):
         "",
         "* clocks, 1 closes a switch: the sampling clock, then phiA, phiB, the strobe and late phiB",
         f"vphic phic 0 pwl(0 1 {PERIOD * 1e9 - 3}n 1 {PERIOD * 1e9 - 2.9}n 0)",
-        f"vphia phia 0 pulse(0 1 {PERIOD * 1e9 + 2}n 0.1n 0.1n 45n {PERIOD * 1e9}n)",
-        f"vphib phib 0 pulse(0 1 {PERIOD * 1e9 + 52}n 0.1n 0.1n 45n {PERIOD * 1e9}n)",
-        f"vstrobe strobe 0 pulse(0 1 {PERIOD * 1e9 + 53}n 0.1n 0.1n 2n {PERIOD * 1e9}n)",
-        f"vlate late 0 pulse(0 1 {PERIOD * 1e9 + 58}n 0.1n 0.1n 39n {PERIOD * 1e9}n)",
+        *(f"v{name} {name} 0 {clock_pulse(phase)}" for name, phase in (
+            ("phia", SPLIT.phia), ("phib", SPLIT.phib), ("strobe", SPLIT.strobe), ("late", SPLIT.late))),
         ".model ideal sw vt=0.5 vh=0.1 ron=10 roff=1e13",
         "* the default reltol of 1e-3 loses about 1e-4 of a domain unit in each transfer",
         ".options reltol=1e-6 vntol=1e-9 abstol=1e-15",
@@ -97,20 +106,35 @@ def deck(header, netlist, names, stray_ff, outputs, m=MAPPING, inputs=INPUTS):
             if name != "VSS":
                 lines.append(f"cstray_{name.lower()} {name.lower()} 0 {stray_ff:g}f")
 
-    stop = (LENGTH + 1) * PERIOD
+    stop = (LENGTH + 1) * PERIOD if stop is None else stop
     lines += runs(m, inputs, outputs, f"tran 0.2n {stop * 1e9:g}n 0 0.5n")
     return "\n".join(lines) + "\n"
 
 
-def sample(path, mapping=MAPPING):
-    """u = Vod / Vr at the end of every phiA and the bit decided after it, for one input."""
+def waveform(path):
+    """Columns time, v(out_p), v(out_n) and v(bit) of one wrdata file."""
     try:
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: no waveform ({error})") from None
     if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: expected time, v(out_p), v(out_n) and v(bit), all finite")
-    time, out_p, out_n, bit = data.T
+    return data.T
+
+
+def first_state(path, mapping=MAPPING):
+    """u(0) = Vod / Vr at the end of phiT's phiA."""
+    time, out_p, out_n, _ = waveform(path)
+    end = PERIOD + SETTLED
+    if end > time[-1]:
+        raise BenchError(f"{path}: ends at {time[-1]:.3g} s, before the end of phiT")
+    vod = np.interp(end, time, out_p) - np.interp(end, time, out_n)
+    return float(vod / mapping.vr)
+
+
+def sample(path, mapping=MAPPING):
+    """u = Vod / Vr at the end of every phiA and the bit decided after it, for one input."""
+    time, out_p, out_n, bit = waveform(path)
     states, bits = [], []
     for clock in range(1, LENGTH + 1):
         start = clock * PERIOD
@@ -165,26 +189,56 @@ def simulate(folder, header, netlist, names, stray_ff, mapping, inputs=INPUTS, t
     return [sample(output, mapping) for output in outputs]
 
 
+def domain_input(text):
+    """x of --x or SIGNOFF_X, a number inside the domain [0, 3]."""
+    if text is None or not text.strip():
+        raise BenchError("SIGNOFF_X (or --x) is needed with --sample-only")
+    try:
+        x = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_X (or --x) {text!r} is not a number") from None
+    if not (math.isfinite(x) and 0 <= x <= S):
+        raise BenchError(f"SIGNOFF_X (or --x) {text!r} lies outside the domain [0, {S:g}]")
+    return x
+
+
+def sample_only(folder, header, netlist, names, mapping, x):
+    """x(0) of one input, from a run that stops after phiT."""
+    output = folder / "sample_0.txt"
+    run(folder, "sample", deck(header, netlist, names, 0.0, [output], mapping, (x,), stop=SAMPLE_STOP), [output.name])
+    return first_state(output, mapping) + MIDDLE
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     signoff_options(parser)
     # a study of the summing nodes' level, never set by signoff
     parser.add_argument("--vsum", type=float, default=MAPPING.vsum)
+    parser.add_argument("--sample-only", action="store_true")
+    parser.add_argument("--x", default=os.environ.get("SIGNOFF_X"))
     arguments = parser.parse_args(argv)
     mapping = Mapping(vcm=MAPPING.vcm, vr=MAPPING.vr, vsum=arguments.vsum)
     try:
+        x = domain_input(arguments.x) if arguments.sample_only else None
         folder, header, netlist = signoff_paths(arguments)
         names, _ = subckt(netlist, CELL)
         check_ports(names)
-
-        plain = simulate(folder, header, netlist, names, 0.0, mapping)
-        stray = simulate(folder, header, netlist, names, STRAY_FF, mapping)
-        terms, residual = fit(plain)
-        stray_terms, _ = fit(stray)
-        errors, stray_errors = bit_errors(plain, terms), bit_errors(stray, stray_terms)
+        if arguments.sample_only:
+            first = sample_only(folder, header, netlist, names, mapping, x)
+        else:
+            plain = simulate(folder, header, netlist, names, 0.0, mapping)
+            stray = simulate(folder, header, netlist, names, STRAY_FF, mapping)
+            terms, residual = fit(plain)
+            stray_terms, _ = fit(stray)
+            errors, stray_errors = bit_errors(plain, terms), bit_errors(stray, stray_terms)
     except (BenchError, SpiceError) as error:
         print(f"array_map: {error}", file=sys.stderr)
         return 1
+
+    if arguments.sample_only:
+        print(f"input {x:g}: x(0) is {first:.9f}")
+        print(f"input_error = {first - x:.6e}")
+        return 0
 
     # an input on the threshold is a tie for its first bit, which the array's own error decides
     ideal = [int(np.sum(encode(x, THETA, length=LENGTH) != bits)) for x, (_, bits) in zip(INPUTS, plain)]

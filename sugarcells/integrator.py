@@ -8,8 +8,11 @@ differ between the benches and are not here. The level of every left plate in ev
 comes from the reference model's Mapping, so the benches wire the table that the model runs.
 """
 
+from dataclasses import dataclass
+
 GROUPS = ("ck", "cf0", "cf1", "cs")
 HALVES = ("p", "n")
+PERIOD = 100e-9
 
 # the phases in which a left plate takes a level: the sampling clock, late phiB for b = 0
 # and b = 1, and phiA
@@ -18,6 +21,38 @@ PHASES = ("phic", "zero", "one", "phia")
 
 class WiringError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Split:
+    """The phases inside each clock, as (begin, end) fractions of its length.
+
+    phiA transfers, phiB follows it, the strobe latches the bit inside phiB, and late phiB,
+    which ends with phiB, puts the levels of the bit on the plates.
+    """
+    phia: tuple
+    phib: tuple
+    strobe: tuple
+    late: tuple
+
+    def __post_init__(self):
+        edges = (0.0, *self.phia, *self.phib, 1.0)
+        if not all(later > earlier for earlier, later in zip(edges, edges[1:])):
+            raise WiringError(f"phiA {self.phia} and phiB {self.phib} must follow each other inside the clock")
+        if not self.phib[0] <= self.strobe[0] < self.strobe[1] < self.late[0] < self.late[1] == self.phib[1]:
+            raise WiringError(f"the strobe {self.strobe} and late phiB {self.late} must follow each other inside"
+                              f" phiB {self.phib}, late phiB ending with it")
+
+
+# phiA takes two thirds of the clock, because the OTA's settling sets the error of every transfer,
+# while phiB only latches the bit and lets Ck sample the output (doc/ota.md, "The clock split")
+SPLIT = Split(phia=(0.02, 0.67), phib=(0.72, 0.97), strobe=(0.73, 0.75), late=(0.78, 0.97))
+
+
+def split(a_end, b_start, strobe_start, strobe_end, late_start):
+    """A Split that keeps the start of phiA and the end of phiB and moves the edges between them."""
+    return Split(phia=(SPLIT.phia[0], a_end), phib=(b_start, SPLIT.phib[1]), strobe=(strobe_start, strobe_end),
+                 late=(late_start, SPLIT.phib[1]))
 
 
 def levels(mapping, theta):

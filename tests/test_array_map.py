@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from sugarcells import integrator
+from sugarcells.model import Converter
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("array_map", ROOT / "benches" / "array_map.py")
@@ -17,18 +18,20 @@ UNITS = {"ci": 3, "ck": 8, "cf0": 6, "cf1": 9, "cs": 3}
 UNIT_FF = 132.8
 
 
-def stand_in(folder, drop=None, top_stray_p_ff=0.0):
+def stand_in(folder, drop=None, top_stray_p_ff=0.0, scale=None):
     """cap_array of ideal capacitors with 10 fF a unit from each bottom plate to VSS.
 
-    top_stray_p_ff puts that much from each top plate of half P to VSS, so that the halves differ.
+    top_stray_p_ff puts that much from each top plate of half P to VSS, so that the halves differ,
+    and scale ({"ci_p": 1.01}, say) scales a group of one half.
     """
+    scale = scale or {}
     names = [f"{group}_{half}_{plate}".upper() for group in UNITS for half in "pn" for plate in ("top", "bot")]
     names = [name for name in names if name != drop]
     lines = [".subckt cap_array " + " ".join(names) + " VSS"]
     for group, count in UNITS.items():
         for half in "pn":
             top, bottom = f"{group}_{half}_top".upper(), f"{group}_{half}_bot".upper()
-            lines.append(f"c{group}_{half} {top} {bottom} {count * UNIT_FF}f")
+            lines.append(f"c{group}_{half} {top} {bottom} {count * UNIT_FF * scale.get(f'{group}_{half}', 1.0)}f")
             lines.append(f"cb{group}_{half} {bottom} VSS {count * 10}f")
             if half == "p" and top_stray_p_ff:
                 lines.append(f"ct{group}_{half} {top} VSS {top_stray_p_ff}f")
@@ -179,3 +182,80 @@ def test_missing_or_garbled_waveform_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(array_map.BenchError):
         array_map.sample(path)
+
+
+def input_error(text):
+    """input_error and the input named on the line "input X: x(0) is ..." of a sample-only run."""
+    values = figures(text)
+    (line,) = [line for line in text.splitlines() if line.startswith("input ")]
+    return float(line.split()[1].rstrip(":")), values["input_error"]
+
+
+def test_sample_only_gives_the_first_state_of_the_full_run(tmp_path, capsys):
+    # the ideal array at gain 1e6 errs by (g - 1)(x - 3/2), as the full run's x(0) does
+    g = 1 / (1 + 29 / 3e6)
+    arguments = stand_in(tmp_path)
+    for x in (0.0, 1.5, 3.0):
+        assert array_map.main(arguments + ["--sample-only", "--x", f"{x:g}"]) == 0
+        named, error = input_error(capsys.readouterr().out)
+        assert named == x
+        assert error == pytest.approx((g - 1) * (x - 1.5), abs=1e-7)
+
+
+def test_sample_only_reads_the_input_from_the_environment(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_X", "3")
+    assert array_map.main(stand_in(tmp_path) + ["--sample-only"]) == 0
+    assert input_error(capsys.readouterr().out)[0] == 3.0
+
+
+def test_sample_only_stops_after_the_sample(tmp_path, capsys):
+    assert array_map.main(stand_in(tmp_path) + ["--sample-only", "--x", "1.5"]) == 0
+    capsys.readouterr()
+    time = np.loadtxt(tmp_path / "run" / "sample_0.txt", skiprows=1)[:, 0]
+    assert array_map.PERIOD + array_map.SETTLED < time[-1] < 2 * array_map.PERIOD
+
+
+def ci_errors(up, down):
+    """The model's x(0) - x at x = 0, 3/2 and 3 with Ci_P scaled by up and Ci_N by down, at the bench's gain."""
+    nominal = {"ck": 8 / 3, "cf0": 2.0, "cf1": 3.0, "cs": 1.0}
+    ratios = {half: {"ci": factor, **{group: value / factor for group, value in nominal.items()}}
+              for half, factor in (("P", up), ("N", down))}
+    inputs = np.array([0.0, 1.5, 3.0])
+    _, states = Converter(ratios=ratios, open_loop_gain=array_map.GAIN).trajectory(inputs, 1.5, length=1)
+    return dict(zip(inputs, states[0] - inputs))
+
+
+@pytest.mark.parametrize("up, down", [(1.01, 1.0), (1.0035, 0.9965)])
+def test_mismatched_integrating_capacitors_move_the_sample_as_the_model_says(tmp_path, capsys, up, down):
+    arguments = stand_in(tmp_path, scale={"ci_p": up, "ci_n": down})
+    for x, expected in ci_errors(up, down).items():
+        assert array_map.main(arguments + ["--sample-only", "--x", f"{x:g}"]) == 0
+        assert input_error(capsys.readouterr().out)[1] == pytest.approx(expected, abs=2e-7)
+
+
+def test_opposite_integrating_capacitors_move_the_middle_through_the_common_mode_only():
+    # Ci_P 0.35 % high and Ci_N 0.35 % low leave 2 Cs_P/(Cf1 - Cf0) at exactly 1. Both halves deliver
+    # the same charge at x = 3/2, and the summing nodes' common mode is free, so x(0) moves only by
+    # -(Ci_P - Ci_N)/(2 Ctot) = -0.007/(2 x 29/3) = -3.6e-4, not by the -3.5e-3 of two fixed virtual
+    # grounds. Ci_P 1 % high alone scales the differential charge by 1/1.005 and moves x = 0 by
+    # about 0.005 x 3/2, plus the common-mode part.
+    assert ci_errors(1.0035, 0.9965)[1.5] == pytest.approx(-0.007 / (2 * 29 / 3), rel=0.01)
+    assert ci_errors(1.01, 1.0)[0.0] == pytest.approx(0.0075, rel=0.05)
+
+
+@pytest.mark.parametrize("value, message", [(None, "is needed"), ("", "is needed"), ("one", "not a number"),
+                                            ("nan", "outside the domain"), ("-0.01", "outside the domain"),
+                                            ("3.01", "outside the domain")])
+def test_sample_only_without_a_usable_input_fails(tmp_path, capsys, monkeypatch, value, message):
+    monkeypatch.delenv("SIGNOFF_X", raising=False)
+    given = [] if value is None else ["--x", value]
+    assert array_map.main(stand_in(tmp_path) + ["--sample-only"] + given) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_waveform_that_ends_before_the_sample_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    rows = ["time v(out_p) v(out_n) v(bit)"] + [f"{step * 1e-9:.3e} 1.0 0.8 0" for step in range(140)]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(array_map.BenchError, match="before the end of phiT"):
+        array_map.first_state(path)

@@ -1,6 +1,8 @@
 """The error budget's own formulas against hand figures and a run of the model."""
 
+import ast
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +12,8 @@ from studies.budget.design import (DESIGN, beta_spread, budget_converter, edge_m
                                    unit_capacitance, unit_mismatch)
 from studies.budget.columns import ones_per_clock, reference_pin_current
 from sugarcells.model import BETA, Converter, Mapping, decode_radix, feedback_factor
+
+BUDGET = Path(__file__).resolve().parents[1] / "studies" / "budget"
 
 
 def test_unit_capacitance_by_hand():
@@ -166,3 +170,16 @@ def test_reference_pin_current_by_hand():
     assert reference_pin_current(0.5, 0.3) == pytest.approx(1.5 * reference_pin_current(0.5, 0.2), rel=1e-12)
     # theta = 1.2 decides 1 most often, about two thirds of the bits, over 14 clocks a conversion
     assert 0.55 < ones_per_clock() < 0.65
+
+
+def test_errors_and_cases_do_not_import_each_other():
+    for name, other in (("errors", "cases"), ("cases", "errors")):
+        tree = ast.parse((BUDGET / f"{name}.py").read_text())
+        modules = set()
+        for node in ast.walk(tree):
+            if isinstance(node, ast.ImportFrom):
+                modules |= {node.module} | {f"{node.module}.{alias.name}" for alias in node.names}
+            elif isinstance(node, ast.Import):
+                modules |= {alias.name for alias in node.names}
+        assert "studies.budget.runs" in modules, name
+        assert f"studies.budget.{other}" not in modules, name

@@ -5,8 +5,9 @@ import re
 import numpy as np
 import pytest
 
-from studies.budget.cases import (CALIBRATION_LENGTH, CASES, COLUMNS, ENDS, OPENING, SWING, TABLE1, estimator_input,
-                                  grid_index, opening, opening_faults, pick_hardest, read_cases, wake_faults)
+from studies.budget.case_list import COLUMNS, case_inputs, read_cases
+from studies.budget.cases import (CALIBRATION_LENGTH, CASES, ENDS, OPENING, SWING, TABLE1, estimator_input, grid_index,
+                                  opening, opening_faults, pick_hardest, wake_faults)
 from sugarcells.model import LENGTH, THETAS, decode_eq6, encode
 
 LISTS = (CASES / "convert.csv", CASES / "convert_all.csv")
@@ -80,6 +81,20 @@ def test_both_lists_open_alike_and_name_the_estimator_bits():
     assert CALIBRATION_LENGTH == 20
     for path in LISTS:
         assert f"({CALIBRATION_LENGTH} bits)" in path.read_text()
+
+
+def test_case_inputs_are_the_first_rows_of_a_theta(tmp_path):
+    rows = read_cases(LISTS[0])
+    assert list(case_inputs()) == [row["input"] for row in rows if row["theta"] == THETAS[0]][:3]
+    lines = LISTS[0].read_text().splitlines()
+    header = lines.index(",".join(COLUMNS))
+    first = [line for line in lines[header + 1:] if line.startswith(f"{THETAS[0]:g},")]
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(lines[:header + 1] + first[:3]) + "\n")
+    assert len(case_inputs(short)) == 3
+    short.write_text("\n".join(lines[:header + 1] + first[:2]) + "\n")
+    with pytest.raises(ValueError, match=f"2 inputs at theta {THETAS[0]}, fewer than 3"):
+        case_inputs(short)
 
 
 def test_short_list_is_inside_the_long_one():

@@ -56,12 +56,12 @@ def test_committed_file():
     assert isinstance(ota, Ota)
     assert ota.devices["bias_n"].fingers == 1
     assert ota.devices["tail"].fingers == 36 * ota.devices["bias_n"].fingers
-    # cells/ota.toml: ibias_ua 2.4 into bias_n of 1 finger, 2.4 uA a finger. tail is 36 x 1 = 36 fingers, 86.4 uA.
-    # vbp_sink is 1 x 1 = 1 finger, 2.4 uA, into bias_p of 1 finger, 2.4 uA a finger; load is 18 x 1 = 18
-    # fingers, 43.2 uA, so the two loads carry the tail's 86.4 uA.
-    assert ota.ibias_ua == 2.4
-    assert ota.current_ua("tail") == pytest.approx(86.4)
-    assert ota.current_ua("load") == pytest.approx(43.2)
+    # cells/ota.toml: ibias_ua 2.1 into bias_n of 1 finger, 2.1 uA a finger. tail is 36 x 1 = 36 fingers, 75.6 uA.
+    # vbp_sink is 1 x 1 = 1 finger, 2.1 uA, into bias_p of 1 finger, 2.1 uA a finger; load is 18 x 1 = 18
+    # fingers, 37.8 uA, so the two loads carry the tail's 75.6 uA.
+    assert ota.ibias_ua == 2.1
+    assert ota.current_ua("tail") == pytest.approx(75.6)
+    assert ota.current_ua("load") == pytest.approx(37.8)
 
 
 @pytest.mark.parametrize("keys, value, field, message", [

@@ -7,9 +7,7 @@ and each theta's list opens as OPENING says.
 
 Run from the repository root: .venv/bin/python studies/budget/cases.py
 """
-import csv
 import itertools
-import math
 import sys
 import time
 from pathlib import Path
@@ -19,8 +17,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from studies.budget.case_list import COLUMNS, ROLES  # noqa: E402
 from studies.budget.design import DESIGN, gain_high, static_errors  # noqa: E402
-from studies.budget.errors import CALIBRATION, converter_run  # noqa: E402
+from studies.budget.runs import CALIBRATION, converter_run  # noqa: E402
 from sugarcells.estimator import estimate_radix  # noqa: E402
 from sugarcells.model import BETA, LENGTH, S, THETAS, decode_radix, encode, error_of_limit  # noqa: E402
 
@@ -41,9 +40,6 @@ WAKE_COUNT = 4
 FIXED_POINTS = (9 / 8, 15 / 8)
 FIXED_DISTANCE = 0.05
 SWING = ((0.02, 0.3), (2.7, 2.98))
-
-COLUMNS = ("theta", "input", "role", "wake", "bits", "decoded", "ideal_error", "budget_error")
-ROLES = ("hardest", "end", "table1", "swing")
 
 # Every theta opens with the three inputs that a convert run takes at least: a full-swing wake
 # input at each end, the harder first, and the input of Table 1 with which the estimator gets
@@ -257,64 +253,9 @@ def write_cases(path, rows, about):
     path.write_text("\n".join(lines) + "\n")
 
 
-# reading a list back
-
-def parse_row(fields):
-    if len(fields) != len(COLUMNS):
-        raise ValueError(f"{len(fields)} fields, expected {len(COLUMNS)}")
-    text = dict(zip(COLUMNS, fields))
-    row = {}
-    for name in ("theta", "input", "decoded", "ideal_error", "budget_error"):
-        try:
-            row[name] = float(text[name])
-        except ValueError:
-            raise ValueError(f"{name} {text[name]!r} is not a number") from None
-        if not math.isfinite(row[name]):
-            raise ValueError(f"{name} {text[name]!r} is not finite")
-    if row["theta"] not in THETAS:
-        raise ValueError(f"theta {text['theta']} is not one of {THETAS}")
-    if not 0 <= row["input"] <= S:
-        raise ValueError(f"input {text['input']} is outside [0, {S:g}]")
-    if row["ideal_error"] < 0 or row["budget_error"] < 0:
-        raise ValueError("an error is negative")
-    row["roles"] = text["role"].split()
-    if not row["roles"] or set(row["roles"]) - set(ROLES):
-        raise ValueError(f"role {text['role']!r} is not made of {', '.join(ROLES)}")
-    if text["wake"] not in ("0", "1"):
-        raise ValueError(f"wake {text['wake']!r} is neither 0 nor 1")
-    row["wake"] = text["wake"] == "1"
-    if len(text["bits"]) != LENGTH or set(text["bits"]) - {"0", "1"}:
-        raise ValueError(f"bits {text['bits']!r} are not {LENGTH} of 0 and 1")
-    row["bits"] = text["bits"]
-    return row
-
-
-def read_cases(path):
-    """Rows of a case list as dicts. A bad line raises ValueError naming the file and line."""
-    path = Path(path)
-    rows = []
-    header = False
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = next(csv.reader([line]))
-        if not header:
-            if tuple(fields) != COLUMNS:
-                raise ValueError(f"{path}:{number}: header {','.join(fields)} is not {','.join(COLUMNS)}")
-            header = True
-            continue
-        try:
-            rows.append(parse_row(fields))
-        except ValueError as error:
-            raise ValueError(f"{path}:{number}: {error}") from None
-    if not rows:
-        raise ValueError(f"{path}: no rows")
-    return rows
-
-
 def few_input_estimates(runs, rows, count=3):
     """Worst |B error| over the set when the estimator has only each theta's first count rows, and
-    the worst error over errors.GRID with that B and with the B of the full calibration."""
+    the worst error over runs.GRID with that B and with the B of the full calibration."""
     inputs = np.array([row["input"] for row in rows if row["theta"] == THETAS[0]][:count])
     grid = np.linspace(0.0, S, 3001)
     largest, few, full = 0.0, 0.0, 0.0

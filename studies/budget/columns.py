@@ -12,15 +12,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from studies.budget.design import DESIGN, UNITS, edge_margin_spread, unit_capacitance  # noqa: E402
+from sugarcells.integrator import PERIOD, SPLIT  # noqa: E402
 from sugarcells.model import LENGTH, S, THETAS, Converter  # noqa: E402
 
 VDD = 1.8
 CLOCK = 10e6
 OXIDE = 8.3e-15  # F/um2, 3.9 e0 over 4.15 nm
 
-# phase times left for settling in a 100 ns clock
-TRANSFER_TIME = 40e-9
-SAMPLE_TIME = 35e-9
+# phase times left for settling in a 100 ns clock: phiA, and late phiB in which the left plates
+# sample, each less the switches' edges
+TRANSFER_TIME = (SPLIT.phia[1] - SPLIT.phia[0]) * PERIOD - 5e-9
+SAMPLE_TIME = (SPLIT.late[1] - SPLIT.late[0]) * PERIOD - 4e-9
 
 # on-resistance at ss_cold, kOhm um (device_figures.md)
 RON = {
@@ -40,8 +42,9 @@ LEAK = {
     "pfet_01v8_lvt L 0.35": 418e-9,
 }
 
-# what ota_dc printed as current_ua (VDD and IBIAS), signoff on the working tree on 239408c
-OTA_MEASURED = {"tt": 92.5e-6, "ss_cold": 87.7e-6, "ff_hot": 94.9e-6}
+# what ota_dc printed as current_ua (VDD and IBIAS) with IBIAS 2.1 uA, signoff of make on the
+# working tree of the clock split (doc/ota.md)
+OTA_MEASURED = {"tt": 81.117e-6, "ss_cold": 77.081e-6, "ff_hot": 83.243e-6}
 
 # gm/Id of nfet_01v8 10/0.5 at 3 uA/um, tt (ss_cold gives 17.5)
 GM_ID = 15.2

@@ -151,6 +151,38 @@ def sample_line(vr=None, line=None):
     return offset * vr / 0.2, slope * vr / 0.2
 
 
+# the inputs at which the array_input_mismatch row judges x(0)
+INPUT_POINTS = (0.0, MIDDLE, S)
+
+
+def input_errors(converter, inputs=INPUT_POINTS):
+    """x(0) - x of a converter at the inputs, in domain units."""
+    inputs = np.array(inputs, dtype=float)
+    _, states = converter.trajectory(inputs, MIDDLE, length=1)
+    return states[0] - inputs
+
+
+def input_error_spread(side=None):
+    """3 sigma of x(0) - x at each of INPUT_POINTS by the unit mismatch, both halves and Ci moved."""
+    return mismatch_spread(input_errors, side)
+
+
+def input_error_line(side=None, samples=30, spreads=None, line=None):
+    """Limit of x(0) - x in domain units for the array_input_mismatch row, judged as mean +- 3 sigma.
+
+    The largest 3 sigma of input_error_spread is widened by 1 + 3/sqrt(2 (samples - 1)), since a
+    sigma taken from that many samples spreads by about 1/sqrt(2 (samples - 1)) of itself, as the
+    edge_gain_mismatch row allows. The sample's error line at its largest over INPUT_POINTS is
+    added on top, because every sample carries it.
+    """
+    if samples < 2:
+        raise ValueError(f"a sigma needs at least 2 samples, got {samples}")
+    spreads = input_error_spread(side) if spreads is None else spreads
+    offset, slope = sample_line(line=line)
+    systematic = max(abs(offset + slope * x) for x in INPUT_POINTS)
+    return max(spreads) * (1 + 3 / math.sqrt(2 * (samples - 1))) + systematic
+
+
 def static_errors(charge=0.0, kickback=0.0, sample=0.0):
     """Converter settings for a charge left on the summing nodes in every transfer, a kickback on
     Ck's sample and the sample's error line taken sample times (1 or -1, say).

@@ -14,55 +14,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from studies.budget.design import (DESIGN, beta_spread, budget_converter, edge_margin_spread,  # noqa: E402
-                                  gain_high, sample_ratios, static_errors, transfer_noise, unit_capacitance)
+from studies.budget.case_list import case_inputs  # noqa: E402
+from studies.budget.design import (DESIGN, beta_spread, budget_converter, edge_margin_spread, gain_high,  # noqa: E402
+                                  sample_ratios, static_errors, transfer_noise)
+from studies.budget.runs import GAIN, both_signs, converter_run, options, worst  # noqa: E402
 from sugarcells.estimator import estimate_radix  # noqa: E402
-from sugarcells.model import S, THETAS, decode_radix, error_of_limit, feedback_factor  # noqa: E402
-
-GRID = np.linspace(0.0, S, 3001)
-CASES = ROOT / "tests" / "cases" / "convert.csv"
-
-# the end of the gain window that shares() is working at, taken by every converter_run
-# that does not set its own open_loop_gain
-GAIN = [DESIGN["gain_low"]]
-CALIBRATION = np.random.default_rng(11).uniform(0.2, 2.8, 30)
-
-
-def worst(run, radix=None, calibration=CALIBRATION):
-    """Worst error over the grid and thresholds, as a fraction of the limit, with its theta and x."""
-    if radix is None:
-        bits = DESIGN["calibration_bits"]
-        radix = estimate_radix([run(calibration, theta, bits) for theta in THETAS]).radix
-    result = (0.0, None, None)
-    for theta in THETAS:
-        error = error_of_limit(decode_radix(run(GRID, theta, 13), radix), GRID)
-        where = int(np.argmax(error))
-        if error[where] > result[0]:
-            result = (float(error[where]), theta, float(GRID[where]))
-    return result
-
-
-def converter_run(**settings):
-    settings.setdefault("open_loop_gain", GAIN[0])
-    converter = budget_converter(**settings)
-
-    def run(inputs, theta, length):
-        return converter.convert(inputs, theta, length, allowed=(1.0, 2.0))
-    return run
-
-
-def both_signs(make, value):
-    return max((worst(make(sign * value)) for sign in (1, -1)), key=lambda item: item[0])
-
-
-def case_inputs(path=CASES, count=3):
-    """The first count inputs that every theta of a case list runs, as the CI convert bench takes them."""
-    from studies.budget.cases import read_cases
-    rows = read_cases(path)
-    inputs = [row["input"] for row in rows if row["theta"] == THETAS[0]][:count]
-    if len(inputs) < count:
-        raise ValueError(f"{path}: {len(inputs)} inputs at theta {THETAS[0]}, fewer than {count}")
-    return np.array(inputs)
+from sugarcells.model import THETAS, feedback_factor  # noqa: E402
 
 
 def shares(gain):
@@ -132,16 +89,6 @@ def noise():
     rows.append(("the same, mean of 5 runs", float(np.mean(errors)), ""))
     rows.append(("share of that B error, worst of 5 runs", max(shares), "of the limit"))
     return rows
-
-
-def options(argv):
-    """--side N runs the budget with N um units, --vr V with V volts a domain unit."""
-    if "--side" in argv:
-        side = float(argv[argv.index("--side") + 1])
-        DESIGN["unit_side"] = side
-        DESIGN["unit_f"] = unit_capacitance(side)
-    if "--vr" in argv:
-        DESIGN["vr"] = float(argv[argv.index("--vr") + 1])
 
 
 def main():

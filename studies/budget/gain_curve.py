@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from studies.budget.design import DESIGN, budget_converter  # noqa: E402
-from studies.budget.errors import options, worst  # noqa: E402
+from studies.budget.runs import options, worst  # noqa: E402
 from studies.budget.logs import CORNERS, SPEC, LogError, matches  # noqa: E402
 from sugarcells.model import feedback_factor  # noqa: E402
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from studies.budget.design import DESIGN, gain_high, sample_line  # noqa: E402
-from studies.budget.errors import converter_run, options, worst  # noqa: E402
+from studies.budget.runs import converter_run, options, worst  # noqa: E402
 from studies.budget.logs import NUMBER, LogError, matches  # noqa: E402
 
 LINE = re.compile(rf"straight line: error = ({NUMBER}) ({NUMBER}) x(?:,.*)?")

@@ -28,12 +28,13 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/negbeta_adc/spec/ota_settling"
     figure, axis = plt.subplots(figsize=(7, 4))
-    fast_clocks = bench.schedule(bench.PERIOD, first=bench.SLOW * bench.PERIOD)
+    fast_clocks = bench.schedule(bench.SLOW * bench.PERIOD, bench.PERIOD)
+    slow_clocks = bench.schedule(bench.SLOW * bench.PERIOD, bench.SLOW * bench.PERIOD)
     start = fast_clocks[1][0]
     for corner in CORNERS:
         try:
             data = np.loadtxt(folder / corner / "fast_0.txt", skiprows=1)
-            settled = bench.states(folder / corner / "slow_0.txt", bench.schedule(bench.SLOW * bench.PERIOD))[1]
+            settled = bench.states(folder / corner / "slow_0.txt", slow_clocks)[1]
         except (OSError, ValueError, bench.BenchError) as error:
             print(f"plot_settling: {folder / corner}: {error}", file=sys.stderr)
             return 1

@@ -1,9 +1,9 @@
 """Offset storage in a short sampling clock: u(0) at x = 3/2 with PHC high for SHORT only, against the benches' 2 us.
 
-The offset bench's deck runs as it is and again with PHC closed only for the last SHORT of
-the sampling clock, the OTA open-loop before it, on the headers of signoff's last run (the
-three corners of ota_settling and the first three samples of ota_offset), and u(0) of both and
-their difference are printed.
+The offset bench's deck, with the OTA in the loop, runs as it is and again with PHC closed only
+for the last SHORT of the sampling clock, the OTA open-loop before it, on the headers of
+signoff's last run (the three corners of ota_settling and the first three samples of
+ota_offset), and u(0) of both and their difference are printed.
 
 Run from the repository root after signoff: .venv/bin/python studies/ota/short_storage.py
 """
@@ -33,8 +33,9 @@ RUNS = {
 
 def x0(folder, header, vdd, ibias, ports, short):
     clocks = bench.schedule(bench.PERIOD)
-    text = bench.deck(header, ROOT / "build/netlists/ota.spice", bench.ARRAY_NETLIST, ports, vdd, ibias,
-                      clocks, (bench.OFFSET_INPUT,), ["run.txt"])
+    setup = bench.Setup(folder, header, ROOT / "build/netlists/ota.spice", bench.ARRAY_NETLIST, ports, vdd, ibias)
+    control = bench.forced_runs([(bench.OFFSET_INPUT, 0, "run.txt")], bench.transient(clocks))
+    text = bench.deck(setup, clocks, control)
     if short:
         line = next(line for line in text.splitlines() if line.startswith("vphc "))
         start = bench.PRELUDE

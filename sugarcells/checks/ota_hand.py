@@ -14,6 +14,7 @@ read ota_dc at tt, ss_cold and ff_hot and ota_settling at tt, and fail when
   nfet cascode over the input device and Rp = (gm + gmbs) / (gds gds_load) of the pfet
   cascode over the load;
 - the time constant that the settling error at tt gives, PHI_A_NS / ln(1 / settling_error),
+  with settling_error taken from the map's largest steps (u from -3/2 to +3/2 and back),
   over the single-pole estimate C_L / (f gm_in) lies outside TAU_LOW to TAU_HIGH.
 
 The estimate takes the feedback factor f = (Ci / (Ctot + Cstray)) Cos / (Cos + Cg), with the
@@ -56,6 +57,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sugarcells.checks.hand_capacitance import NUMBER, FigureError, read_named, read_text, unit_ff, verdict
+from sugarcells.integrator import PERIOD, SPLIT
 from sugarcells.params import END_STRIP, INNER_STRIP, ParameterError, load_mim_array, load_ota
 
 USAGE = "python -m sugarcells.checks.ota_hand SPECDIR OTA_TOML ARRAY_TOML ARRAY_NETLIST"
@@ -81,9 +83,9 @@ GAIN_FACTOR = 1.4
 # 40 to 41 %.
 TAU_FACTOR = 1.4
 
-# benches/ota_integrator.py: phiA is PHI_A = (0.02, 0.47) of PERIOD = 100 ns, and
-# COMPARATOR_F = 30 fF of comparator input sits on each output.
-PHI_A_NS = 45.0
+# phiA of the benches' clock split, and COMPARATOR_F = 30 fF of comparator input on each output
+# (benches/ota_integrator.py)
+PHI_A_NS = (SPLIT.phia[1] - SPLIT.phia[0]) * PERIOD * 1e9
 COMPARATOR_FF = 30.0
 # benches/ota_integrator.py: Ci's series switch, xsn nfet_01v8_lvt w=SERIES_W l=0.15 and
 # xsp pfet_01v8_lvt w=SERIES_W l=0.35, nf=1, with SERIES_W = 12.8 (um).
@@ -146,8 +148,8 @@ OUTPUT_DEVICES = (("cascode_n", "drain"), ("cascode_p", "drain"), ("pd_n", "drai
                   ("storage", "source"), ("cmfb_n", "source"), ("cmfb_p", "source"))
 
 # doc/studies/error_budget.md, "Current and leakage": the OTA with its bias mirror and the
-# IBIAS pin (74.3 + 10.0 uA), and the OTA tail and input devices in power-down at ff_hot.
-BUDGET_CURRENT_UA = 84.3
+# IBIAS pin (49.5 + 10.0 uA), and the OTA tail and input devices in power-down at ff_hot.
+BUDGET_CURRENT_UA = 59.5
 BUDGET_POWERDOWN_UA = 5.5e-3
 
 OP_NAMES = [f"op_{device}_{figure}" for device, figures in (
@@ -272,8 +274,8 @@ def spice_lines(text):
     return found
 
 
-def summing_strays(path, nets):
-    """{half: fF} of the capacitor lines of subcircuit ARRAY_SUBCKT with exactly one end among nets[half]."""
+def array_capacitors(path):
+    """(port names, [(net, net, fF)]) of the capacitor lines of subcircuit ARRAY_SUBCKT, nets in upper case."""
     path = Path(path)
     lines = spice_lines(read_text(path, FigureError))
     ports = None
@@ -285,7 +287,7 @@ def summing_strays(path, nets):
         head = words[0].lower()
         if ports is None:
             if head == ".subckt" and len(words) > 1 and words[1].lower() == ARRAY_SUBCKT:
-                ports = {word.upper() for word in words[2:]}
+                ports = [word.upper() for word in words[2:]]
             continue
         if head == ".ends":
             break
@@ -300,11 +302,19 @@ def summing_strays(path, nets):
         value = float(raw)
         if not math.isfinite(value) or value <= 0:
             raise FigureError(f"{where}: {words[0]}: value {raw} is not a finite positive capacitance")
-        capacitors.append((words[1].upper(), words[2].upper(), value * 1e15))
+        capacitors.append((words[1].upper(), words[2].upper(), value * 1e15, where, words[0]))
     if ports is None:
         raise FigureError(f"{path}: no .subckt {ARRAY_SUBCKT}")
     if not capacitors:
         raise FigureError(f"{path}: no capacitor line (Cname NET1 NET2 FARADS) in {ARRAY_SUBCKT}, so no stray")
+    return ports, capacitors
+
+
+def summing_strays(path, nets):
+    """{half: fF} of the capacitor lines of subcircuit ARRAY_SUBCKT with exactly one end among nets[half]."""
+    names, lines = array_capacitors(path)
+    ports = set(names)
+    capacitors = [(one, two, value) for one, two, value, _, _ in lines]
     seen = {net for one, two, _ in capacitors for net in (one, two)}
     strays = {}
     for half, tops in nets.items():

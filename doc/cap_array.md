@@ -23,6 +23,8 @@ The kit's model gives each unit C = CA (w + DW)(l + DW) with CA = 2.0 fF/µm² a
 
 The beta_mismatch row asks for the mean and 3σ inside 5/3 ± 1 %, which is σβ ≤ 0.0167 / 3 = 0.00556 with the mean at 5/3. Holding it with a factor of two in σ means σβ ≤ 0.00278, so σu ≤ 0.154 % and w + DW ≥ 3.05 µm for a square unit. A 2.9 µm unit would therefore do for the row alone.
 
+The kit holds two mismatch models for cap_mim_m3_1, and they differ by a factor of six. The combined continuous model set (libs.tech/combined/continuous/models_capacitors.spice) takes σu = sw_mm_cmim / sqrt((w + DW)(l + DW)) with sw_mm_cmim = 4.7e-3 from measured capacitor data, 0.058 % at 8 µm. The older ngspice model files (libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice, reached through libs.tech/ngspice) take 2.8 % / sqrt(w l) on the area and perimeter capacitance, 0.34 % at 8 µm. signoff's headers include the combined continuous set (the header.spice of every bench run lists it), so every mismatch figure in this document, in the error budget and in signoff's rows uses the 4.7e-3 figure. Under the older figure the same σu would need a unit of about 48.6 µm a side, 35 times the area, and by the design review's model run the array's mismatch alone would take 1.64 times the decode limit at 8 µm (finding V1). A bench that includes the older files must therefore not be compared with these rows.
+
 The first, single-ended array used 6 µm units (C = 75.6 fF, σu = 0.076 %, σβ = 0.00138). Decoding with β = 5/3 errs by the whole decode limit at a β error of ±0.21 % (from `studies/review2/run_all.py`), which is a tighter target than the row, and 6 µm did not meet it. The error budget (doc/studies/error_budget.md) therefore takes β from the estimator and chooses 8 µm, where capacitor mismatch uses 0.20 of the decode limit. An 8 µm × 8 µm unit gives C = 132.8 fF, σu = 0.058 % and σβ = 0.00104 in each half. The unit is a parameter of cells/cap_array.toml and the build refuses sides below the kit's 2 µm.
 
 ## Placement
