@@ -1,14 +1,10 @@
 """ota_settling and ota_offset: the OTA in the integrator with the extracted cap_array.
 
-The array is wired as benches/array_map.py wires it, with the OTA as the amplifier and a
-transmission gate as Ci's series switch. settling runs transfers of the map from six start
-states with the bit forced, once at 10 MHz and once clocked SLOW times slower, and phiT
-itself at three inputs. offset reads x(0) at x = 3/2 with the OTA, then with an ideal
-amplifier in the same deck, so that both runs see the same mismatch sample of the array.
+settling runs transfers of the map from six start states with the bit forced, at 10 MHz and
+SLOW times slower, and phiT at three inputs. offset reads x(0) at x = 3/2 with the OTA and then
+with an ideal amplifier in the same deck, so that both runs see the same mismatch sample.
 
-Outside signoff:
     .venv/bin/python benches/ota_integrator.py settling|offset --header H --netlist N --dir D --vdd 1.8
-        [--array PATH] [--split A_END,B_START,STROBE_START,STROBE_END,LATE_START] [--ibias UA]
 """
 
 import argparse

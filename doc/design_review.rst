@@ -4,15 +4,16 @@ Design review status
 The architecture was read four times for ways in which the converter or its
 checks could fail. The first reading raised R1 to R12 and a minor finding, the
 second S1 to S6, the reading of the second revision T1 to T5 and two
-unnumbered findings, and the reading of the third revision U1 to U7. This table gives, for each finding, the failing case, its
+unnumbered findings, the reading of the third revision U1 to U7, and the runs of the centred mapping and one review of their fixes U8, U9 and V1 to V5. This table gives, for each finding, the failing case, its
 severity, the fix that the design now carries (or why there is none), the test
 or run that covers it today, and the step of the order of work that will cover
 it where nothing does yet.
 
-Figures quoted for the U findings come from the runs that doc/ota.md,
+Figures quoted for U1 to U7 come from the runs that doc/ota.md,
 doc/cap_array.md and doc/studies/error_budget.md name, all on the tree
-committed as d70447c. The severities of the T and U findings are the
-reviewer's. The others are ours,
+committed as d70447c, and those for U8, U9 and V1 to V5 from `make` on the
+working tree committed as 403f945. The severities of the T, U and V findings
+are the reviewer's. The others are ours,
 graded by what the failing case does:
 
 - high: a built part would miss a binding row of the specification, or cannot
@@ -118,9 +119,10 @@ Findings
      - The fault is caught by the project row ota_settling, whose limit comes
        from the error budget.
      - ota_settling runs on the OTA's schematic at every corner
-       (benches/ota_integrator.py, doc/ota.md): 0.70 % to 0.89 % against the
-       budget's 1 %. The fault itself comes with the layout, step 7
-       (``fails = "spec:ota_settling"``).
+       (benches/ota_integrator.py, doc/ota.md): the larger of the two largest
+       steps settles to 0.17 %, 0.12 % and 0.24 % (tt, ss_cold, ff_hot)
+       against the budget's 1 % with φA at 65 ns and IBIAS 2.1 µA. The fault
+       itself comes with the layout, step 7 (``fails = "spec:ota_settling"``).
      - open
    * - R4
      - The θ ends have margin on the outward side only. 6 mV of threshold
@@ -185,10 +187,12 @@ Findings
      - high
      - The budget has current and leakage columns and chooses the unit, gm,
        topology and switch sizes together.
-     - doc/studies/error_budget.md chooses 8 µm units, a telescopic OTA of
-       0.565 mS a side for τ = 8.7 ns (1 % settling, the rest taken by the
-       estimator), and adds to 126 µA (``studies/budget/columns.py``).
-       Step 6 (OTA at that current), step 11 (active_current).
+     - doc/studies/error_budget.md chooses 8 µm units and a telescopic OTA,
+       which with φA at 65 ns needs 0.376 mS a side for τ = 13.0 ns by the
+       budget (1 % settling, the rest taken by the estimator), and adds to
+       108 µA by the allowances and 132 µA with the OTA as measured at
+       ff_hot (``studies/budget/columns.py``). The OTA takes 77 to 83 µA
+       at IBIAS 2.1 µA (doc/ota.md). Step 11 (active_current).
      - in part
    * - R9
      - The beta and gain rows are looser than the decode row. Decoding with
@@ -266,13 +270,13 @@ Findings
      - Offset storage in the OTA, part of the second revision, and the
        project row ota_offset (30 samples, 3σ).
      - ``studies/review2/case2_ota_offset.py``. The budget gives 30 µV of
-       residual offset 0.082 of the limit and sets ota_offset at
-       \|x(0) - 3/2\| ≤ 0.0015 units (3σ). ota_offset runs on the OTA's
-       schematic in the integrator over 30 samples at x = 3/2 (finding U3):
-       σ 6.31e-4 units, of which the array's own part, printed beside it, has
-       σ 6.23e-4 from the MIM ratios of Cf0, Cf1 and Cs, and the OTA's own
-       part σ 3.24e-4 about a mean of 1.98e-4 (doc/ota.md).
-     - open, negbeta_adc:spec:ota_offset/*
+       residual offset 0.082 of the limit and sets ota_offset at 0.0015
+       units (3σ). ota_offset runs on the OTA's schematic in the integrator
+       over 30 samples at x = 3/2 (finding U3) and judges the OTA's own part
+       (finding U8): mean 1.71e-4, σ 3.50e-4, −8.8e-4 to +1.22e-3 at
+       mean ± 3σ, met on the schematic (doc/ota.md). Step 7 (the extracted
+       OTA).
+     - in part, negbeta_adc:spec:ota_offset
    * - S3
      - Cf0, Cf1 and Ck transferred on the φA that moved Cs, putting one domain
        unit on x(0).
@@ -384,11 +388,11 @@ Findings
        (12.8 µm lvt gate). ota_settling and ota_offset run the OTA in the
        integrator with that series switch as transistors inside the loop.
        Under the centred mapping ota_offset reads x(0) at x = 3/2
-       (AIN = VREFN + 1.5 Vr), where u(0) = 0, and prints the array's own
-       part with an ideal amplifier beside it, because at AIN = VREFN it
-       would read the common gain factor (finding U3,
-       benches/ota_integrator.py, doc/ota.md).
-     - open, negbeta_adc:spec:ota_offset/*
+       (AIN = VREFN + 1.5 Vr), where u(0) = 0, and takes the array's own
+       part away with an ideal amplifier in the same deck, because at
+       AIN = VREFN it would read the common gain factor (findings U3 and
+       U8, benches/ota_integrator.py, doc/ota.md).
+     - in part, negbeta_adc:spec:ota_offset
    * - T5
      - The lvt switch pfet leaks 0.41 µA/µm at ff_hot, so 4 µm of it with VDD
        on its source fills the 1 µA row.
@@ -463,15 +467,12 @@ Findings
      - ota_offset measures at x = 3/2 (AIN = VREFN + 1.5 Vr), where
        u(0) = 0, and prints the array's own part beside it.
      - benches/ota_integrator.py offset, 30 samples at tt on the schematic:
-       x(0) − 3/2 has mean 1.4e-5 and σ 6.31e-4, so mean ± 3σ reaches
-       1.91e-3 against the row's 1.5e-3. The array's own part (the same deck
-       with an ideal amplifier) has σ 6.23e-4, which is the MIM ratio
-       mismatch of Cf0, Cf1 and Cs at 8 µm units, and the OTA's own part
-       has mean 1.98e-4 and σ 3.24e-4 (inside the row). At x = 3/2 the
-       charges of Cf0, Cf1 and Cs cancel only for exact ratios, so the row
-       also reads the array's input offset, which the budget counts in its
-       mismatch share (finding U6). Step 7 (the extracted OTA).
-     - open, negbeta_adc:spec:ota_offset/*
+       x(0) − 3/2 has mean −1.3e-5 and σ 6.51e-4. At x = 3/2 the charges of
+       Cf0, Cf1 and Cs cancel only for exact ratios, so the total carries
+       the array's input offset (σ 6.25e-4 with the ideal amplifier), and
+       the row judges the OTA's own part (finding U8), met on the schematic.
+       Step 7 (the extracted OTA).
+     - in part, negbeta_adc:spec:ota_offset
    * - U4
      - Three held inputs at three thresholds give the estimator B to 3.1e-3
        at 13 bits, and convert and wake did not fit their CI lines at 20 to
@@ -524,3 +525,110 @@ Findings
        adds the magnitude of each pin's own mean current.
      - ``studies/budget/columns.py`` takes each reference pin's own mean current, 3.19 µA with b = 1 in half the clocks and 3.5 µA at θ = 1.2, twice the second revision's 1.6 µA (``test_reference_pin_current_by_hand`` in tests/test_budget.py). The total by the allowances is 129.2 µA, and 137.4 µA (tt), 132.6 µA (ss_cold) and 139.8 µA (ff_hot) with the OTA as measured (doc/studies/error_budget.md). Step 11 (active_current).
      - in part
+   * - U8
+     - ota_offset at x = 3/2 read the array's MIM ratio error of Cs against
+       Cf1 − Cf0 as well as the OTA's offset: 3σ of 1.87e-3 from the array
+       alone against the row's 1.5e-3.
+     - high
+     - The bench runs the same mismatch sample with an ideal amplifier, and
+       the row judges the difference, the OTA's own part, against the same
+       1.5e-3. The total and the array's part are printed.
+     - benches/ota_integrator.py offset, signoff's 30 samples at tt on the
+       schematic (``make`` on the working tree committed as 403f945): x0_ota
+       has mean 1.71e-4 and σ 3.50e-4, −8.8e-4 to +1.22e-3 at mean ± 3σ,
+       met on the schematic. The array's part (x0_array) agrees with
+       array_input's error at x = 3/2 of the same sample to within 1.4e-5
+       over the 30 samples, and ``make check-figures``
+       (``sugarcells.checks.input_mismatch``) compares array_input with the
+       model on cap_weights' weights of the same samples. The plan's
+       comparison with edge_gain − 1 was not made: at x = 3/2 Ci_P against
+       Ci_N and the common-mode step move x(0) too, which edge_gain leaves
+       out (doc/cap_array.md). Step 7 (the extracted OTA).
+     - in part, negbeta_adc:spec:ota_offset
+   * - U9
+     - The settling spread's line priced a linear settling error as a
+       nonlinear one, and the schematic missed it at ss_cold (1.59e-3
+       against 5e-4).
+     - medium
+     - ota_settling runs the map's own transfers at every corner, fits the
+       affine map, and the own row ota_settling_residual holds the model's
+       price of the residual, the asymmetry and φT's input gain. The levers
+       for a real residual are named in the plan.
+     - ``studies/budget/settling.py`` with tests/test_settling.py (a linear
+       error that only scales the map costs nothing, an asymmetry and a φT
+       gain cost what the hand calculations say, an error quadratic in the
+       step shows in the residual, a case just past 0.05 for each part).
+       With φA at 2 to 47 % of the clock the schematic missed the row
+       (0.066, 0.271, 0.068 at tt, ss_cold, ff_hot). With φA at 2 to 67 %
+       and IBIAS 2.1 µA it gives 0.018, 0.035 and 0.022 (doc/ota.md, "The
+       clock split"). Step 7 (the extracted OTA), step 8 (the real
+       switches).
+     - in part, negbeta_adc:spec:ota_settling_residual
+   * - V1
+     - The kit holds two MIM mismatch models, 2.8 %/sqrt(W L) in its older
+       ngspice files and 4.7e-3/sqrt(W L) in the combined continuous set.
+       Under the older one the array's mismatch alone would take 1.64 times
+       the decode limit at 8 µm.
+     - low
+     - None to the design. signoff's headers include the combined
+       continuous set, and the budget and the rows follow it.
+     - doc/cap_array.md, "Unit size", names both files and which one the
+       headers include (the header.spice of every bench run lists
+       libs.tech/combined/continuous). The 1.64 is the review's figure and
+       was not rerun here.
+     - closed
+   * - V2
+     - A second deck without the OTA draws every unit after the first
+       difference anew, so x0 − x0_array would mix two array samples.
+     - medium
+     - One deck with both amplifiers chosen by ``.param ideal``, run twice
+       with ``alterparam`` and ``reset``, and a test that prints one unit's
+       value in both runs.
+     - The offset bench prints one unit's capacitance after each run and
+       fails when they differ (equal in all of signoff's 30 samples).
+       tests/test_ota_offset.py runs it through ngspice on kit MIM units
+       with mismatch, and a second deck with one more unit ahead of the
+       array is refused. On a stand-in array without strays the ideal run
+       stops on a timestep too small (an xfail case,
+       miss:ota_offset_ideal_run_without_strays).
+     - in part, miss:ota_offset_ideal_run_without_strays
+   * - V3
+     - No row held the array's input gain and offset, and Ci_P against Ci_N
+       escaped the named ratio 2 Cs_P/(Cf1 − Cf0).
+     - medium
+     - The own row array_input_mismatch, from array_map over 30 samples at
+       x = 0, 3/2 and 3 with the ideal amplifier, against the budget's line.
+     - array_input (``benches/array_map.py --sample-only``) and
+       ``input_error_line`` in studies/budget/design.py (±5.12e-3 units):
+       mean ± 3σ reaches −4.18e-3 at x = 3, met. ``make check-figures``
+       compares each sample's error less the nominal with the model on
+       cap_weights' group weights of both halves, within 1e-4 (worst
+       4.1e-5); the check's tests fail a doubled result and swapped halves.
+       The review's example does not hold on our model: with the summing
+       nodes' common mode free, Ci_P 0.35 % high and Ci_N 0.35 % low move
+       x(0) at x = 3/2 by −3.6e-4, not −3.5e-3, while Ci_P 1 % high alone
+       moves x = 0 by 7.7e-3.
+     - closed
+   * - V4
+     - A settling row on the residual alone reads zero for an exactly affine
+       error whose asymmetry t1 + t0 costs 0.64 of the decode limit.
+     - high
+     - ota_settling_residual prices the residual, the asymmetry and φT's
+       input gain against (t1 − t0)/2 together.
+     - tests/test_settling.py holds a case just past and just inside 0.05
+       for each of the three parts, and the asymmetry's and φT's prices
+       against hand calculations. The schematic's asymmetry costs 0.001 to
+       0.003 of the limit (doc/studies/error_budget.md, "Settling").
+     - closed
+   * - V5
+     - Both bits from every state include transfers the converter never
+       makes, whose outputs leave the domain's range.
+     - medium
+     - Only the map's own transfers, both bits only for |u| ≤ 0.3, the two
+       largest steps among them, each compared with a slow run.
+     - benches/ota_integrator.py settling runs −1.5 and −0.9 with b = 0,
+       ±0.2 with both bits, 0.9 and 1.5 with b = 1, and
+       tests/test_ota_benches.py holds the list and that every end state
+       lies inside ±1.5. studies/budget/settling.py refuses data without
+       both largest steps.
+     - closed

@@ -1,11 +1,8 @@
 """Share of the decode limit taken by the OTA's settling, from the map's own transfers that ota_settling printed.
 
-At each corner the bench runs transfers of the map u(n+1) = t1 b(n) + t0 (1 - b(n)) - B u(n) from six start
-states, and phiT at three inputs, once at 10 MHz and once slowly, so that fast less slow holds the settling
-alone and not the OTA's gain curve. A linear settling error is affine in u(n) and b(n). Its part along u moves
-B, which the estimator takes, and its common part scales the terms and the sample alike, which cancels in the
-radix-only decoder. What is left is priced on the budget's converter: the residual of the affine fit, the
-asymmetry t1 + t0, and phiT's gain and offset against the terms' scale (t1 - t0)/2.
+Fast less slow holds the settling alone. Its affine part moves B and scales the terms and the sample alike,
+which the estimator and the radix-only decoder take, so the residual of an affine fit, the asymmetry t1 + t0
+and phiT's line against the terms' scale (t1 - t0)/2 are priced on the budget's converter.
 
 Run from the repository root after signoff: .venv/bin/python studies/budget/settling.py [SPECDIR]
 """

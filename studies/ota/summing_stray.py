@@ -1,11 +1,9 @@
 """How much of the summing nodes' stray a variant of the array removes, and the OTA current that saves.
 
-Each half's stray is split by what the other end of each capacitor line is, as make check-ota sums
-it. With a second extracted netlist the script compares the two, checks that no coupling between a
-top plate and another group's bottom plate grows, and takes f, the single-pole time constant and
-the OTA current for today's time constant through sugarcells.checks.ota_hand.
+Each half's stray is split by the net at the other end of each capacitor line. Against a variant's
+extracted netlist it checks that no coupling from a top plate to another group's bottom plate grows,
+and takes f, the single-pole time constant and the OTA current through sugarcells.checks.ota_hand.
 
-Run from the repository root after signoff:
     .venv/bin/python studies/ota/summing_stray.py [VARIANT_NETLIST]
 """
 

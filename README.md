@@ -2,7 +2,7 @@
 
 sugarcells is a Python library of SKY130 layout primitives, and the switched-capacitor A/D converter that we build from it. The converter follows "Circuit Implementation of an A/D Converter Based on the Negative β-Map with a Discrete-Time Integrator" (section 3.2, the damped integrator of eq. (15)) with β = 5/3, s = 3 and L = 13 bit clocks per conversion at 10 MHz. It is meant for sensor nodes that wake, convert within microseconds and sleep again, so the specification (signoff/negbeta_adc.limits.toml) asks for a short wake time and under 1 µA in power-down as well as the decode accuracy.
 
-The reference model `sugarcells.model` holds the map of eqs. (4) and (6), both decoder forms and the voltage mapping of the differential integrator, and every transistor-level result will be judged against it. The integrator's differential output holds the state centred on the middle of the domain, Vod = Vr (x − 3/2), so that the OTA works over Vod = ±1.5 Vr, where its gain is flattest, and the decoder is the centred radix-only form x = 3/2 + Σ (−1)^n B^−(n+1) (2 b(n) − 1) with B from the estimator. So far the capacitor array of the fully differential integrator is built: two halves of Ci 3, Ck 8, Cf0 6, Cf1 9 and Cs 3 units of 8 µm, 58 cap_mim_m3_1 units in one exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS, its extracted weights meet the beta rows and our edge rows at every corner and over 30 mismatch samples, and in an integrator of ideal switches it realises the map and ignores strays on its plates. Its design is described in [doc/cap_array.md](doc/cap_array.md). The OTA exists as a schematic (cells/ota.toml, [doc/ota.md](doc/ota.md)): a telescopic fully differential amplifier with switched-capacitor common-mode feedback, offset storage and power-down, measured in the integrator with the extracted array. On its schematic the least gain over the domain's range is 68.6 dB (ff_hot) against the 60 dB row, the greatest 72.8 dB under the error budget's 76.7 dB, 1/A changes by at most 4.4e-5 there against the budget's 5e-5, and the largest step settles to 0.62 to 0.85 % against the budget's 1 %. Its offset row, its current column and the spread of its settling error between a large and a small step are missed by the margins listed in signoff/pending. The library's other primitives so far are the MOS device in its guard ring, the differential pair and the current mirror, with dummies, each characterised against the kit's models in the gallery ([doc/primitives.md](doc/primitives.md), [doc/gallery.md](doc/gallery.md)). The other blocks are listed in signoff/pending until they exist. Each finding of the design review, with its severity and the test or step of work that covers it, is in [doc/design_review.rst](doc/design_review.rst).
+The reference model `sugarcells.model` holds the map of eqs. (4) and (6), both decoder forms and the voltage mapping of the differential integrator, and every transistor-level result will be judged against it. The integrator's differential output holds the state centred on the middle of the domain, Vod = Vr (x − 3/2), so that the OTA works over Vod = ±1.5 Vr, where its gain is flattest, and the decoder is the centred radix-only form x = 3/2 + Σ (−1)^n B^−(n+1) (2 b(n) − 1) with B from the estimator. So far the capacitor array of the fully differential integrator is built: two halves of Ci 3, Ck 8, Cf0 6, Cf1 9 and Cs 3 units of 8 µm, 58 cap_mim_m3_1 units in one exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS, its extracted weights meet the beta rows and our edge rows at every corner and over 30 mismatch samples, and in an integrator of ideal switches it realises the map and ignores strays on its plates. Its design is described in [doc/cap_array.md](doc/cap_array.md). The OTA exists as a schematic (cells/ota.toml, [doc/ota.md](doc/ota.md)): a telescopic fully differential amplifier with switched-capacitor common-mode feedback, offset storage and power-down, measured in the integrator with the extracted array. With φA over two thirds of the 100 ns clock and IBIAS at 2.1 µA its schematic holds every OTA row at every corner: the least gain over the domain's range is 67.3 dB (ff_hot) against the 60 dB row, the greatest 72.6 dB under the error budget's 76.7 dB, 1/A changes by at most 4.3e-5 there against the budget's 5e-5, the largest steps settle to 0.12 to 0.24 % against the budget's 1 %, what the settling leaves beyond an affine map costs at most 0.035 of the decode limit against 0.05, and the OTA's own part of the offset reaches 1.22e-3 units at 3σ against 1.5e-3. Its current, 77 to 83 µA, is over the error budget's allowance, and that miss is listed in signoff/pending. The library's other primitives so far are the MOS device in its guard ring, the differential pair and the current mirror, with dummies, each characterised against the kit's models in the gallery ([doc/primitives.md](doc/primitives.md), [doc/gallery.md](doc/gallery.md)). The other blocks are listed in signoff/pending until they exist. Each finding of the design review, with its severity and the test or step of work that covers it, is in [doc/design_review.rst](doc/design_review.rst).
 
 ![cap_array](doc/cap_array.png)
 
@@ -16,15 +16,16 @@ cells/                 one parameter file per cell, read by both views
 sugarcells/
   tech/sky130.py       layers and every rule value, by rule name
   params.py            reads and checks the parameter files
+  integrator.py        the integrator's switches and the clock split that the benches share
   model.py             reference model: the map, both decoders, the integrator in volts and units
   estimator.py         radix B from the converter's own bits
   layout/              klayout.db generators: MIM array, MOS device, guard ring, diff pair, current mirror
   netlist/             Hdl21 generators of the same
-  checks/              our own checks: signoff's figures, the array's common centroid, the guard rings
+  checks/              our own checks: signoff's figures, the array's input error against the model, the common centroid, the guard rings
 benches/cap_weights.sp ngspice deck for the capacitor weights
-benches/array_map.py   the extracted array in an integrator of ideal switches
+benches/array_map.py   the extracted array in an integrator of ideal switches, and its sample alone under mismatch
 benches/ota_dc.py      the OTA's open-loop gain with a servo, its current and power-down current
-benches/ota_integrator.py  the OTA in the integrator: settling of the largest step, offset after storage
+benches/ota_integrator.py  the OTA in the integrator: settling of the map's own transfers, its own offset after storage
 benches/gallery/       the same for each gallery array, written by scripts/gallery.py
 benches/mos_char.py    threshold and current of a gallery device against its schematic
 benches/match_char.py  offset of a gallery pair, ratio error of a gallery mirror
@@ -33,9 +34,9 @@ tests/                 unit tests, their cases and the planted faults
 studies/
   model/               bit length, the two decoders against OTA gain, the plots
   devices/             ngspice decks for switch, leakage, gm/Id and MIM figures
-  budget/              error budget, its columns and the convert cases
+  budget/              error budget, its columns, the OTA's gain curve and settling priced on the model, the convert cases
   review2/             the first plan's single-ended map behind the second review's cases, kept as its record
-  ota/                 the plot of the OTA's settling step, offset storage in a short sampling clock
+  ota/                 the plot of the OTA's settling step, offset storage in a short sampling clock, the summing node's stray
 scripts/
   layout_png.py        layout picture for the docs
   hdl21_python.sh      finds a Python that Hdl21 installs on
@@ -58,14 +59,14 @@ On a fresh machine these two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | builds every view into build/, runs `signoff run signoff/negbeta_adc.toml`, which leaves its table in build/signoff/negbeta_adc/spec/table.md, and prints signoff/pending |
-| `make test` | runs the unit tests, `make check-centroid` and `make check-rings`, then the same as `make`, then our checks on the figures that the benches printed, then `make gallery` |
+| `make test` | runs the unit tests, `make check-centroid` and `make check-rings`, then the same as `make`, then our checks on the figures that the benches printed (`make check-figures`, which also compares array_input over its 30 samples with the model, and `make check-ota`), then `make gallery` |
 | `make gallery` | builds the gallery of cells/gallery/ (MIM arrays, MOS devices, pairs and mirrors) and runs `signoff run signoff/primitives.toml` ([doc/gallery.md](doc/gallery.md), [doc/primitives.md](doc/primitives.md)) |
 | `make check-ota` | reads the OTA benches' printed figures and fails when the greatest gain exceeds the budget's 76.7 dB at a corner, or when the gain at tt or the settling time constant at tt is off a hand calculation from the operating point by more than a factor 1.4 |
 | `make check-rings` | finds every nfet and pfet of every GDS under build/gds from its layers, and fails when one has no closed p+ tap ring (nfet) or n+ ring in its n-well (pfet) around it |
 | `make check-centroid` | finds every MIM unit of build/gds/cap_array.gds and its plate nets by KLayout connectivity, and fails when a group's centroid is over 10 nm from the array centre or its ratio to Ci errs by over 0.01 % under a gradient of 1 % per 100 µm |
 | `make picture` | redraws doc/cap_array.png from the layout with `klayout -zz` |
 | `make studies` | prints the figures of the model studies, the device figures and the error budget, and redraws doc/studies/*.png and tests/cases/convert*.csv (about 10 minutes) |
-| `make bench-shares` | after `make`, runs the OTA's printed gain points and the settling errors of its two steps at every corner through the model with the estimator, and prints the error budget's shares of the gain curve and of the settling spread |
+| `make bench-shares` | after `make`, runs the OTA's printed gain points and settling transfers at every corner through the model with the estimator, and prints the error budget's shares of the gain curve and of the settling beyond a common factor |
 
 Only a signoff run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the normal state while blocks are missing. Each configuration has its own verdict: `make test` runs the converter's (signoff/negbeta_adc.toml, SIGNOFF OPEN today) and then the gallery's (signoff/primitives.toml), so the converter is not signed off by a PASS of the gallery.
 
@@ -73,15 +74,16 @@ The schematic netlists come from Hdl21. If Hdl21 stops installing, the fallback 
 
 ## Testbenches
 
-Run times of the converter's benches come from `signoff sim signoff/negbeta_adc.toml BENCH --corner tt` on one core of the development machine, on d70447c.
+Run times of the converter's benches come from `signoff sim signoff/negbeta_adc.toml BENCH --corner tt` on one core of the development machine, on d70447c, except those of array_input, ota_settling and ota_offset, which ran by hand (`taskset -c` one core each, the three side by side) with signoff's headers on the working tree committed as 403f945.
 
 | bench | cell | what it measures | run time |
 |---|---|---|---|
 | cap_weights | cap_array | capacitance between each pair of the 20 plate nets from AC currents at 1 MHz, giving the differential beta, each half's beta and ratios, the two edge ratios, the strays and the largest couplings | under 1 s of one core per corner or sample |
 | array_map | cap_array | the extracted array in an integrator of ideal switches and amplifier under the centred table: the fitted u-form map (B and both reference terms), the error of x(0) at five inputs, and the change of the map with 10 fF on every plate | 18 s of one core at tt |
 | ota_dc | ota | the OTA's open-loop gain with a servo at five points over Vod = ±1.5 Vr and two beyond, the change of 1/A inside, the current and the power-down current ([doc/ota.md](doc/ota.md)) | 7 s of one core at tt |
-| ota_settling | ota | the OTA in the integrator with the extracted array: the settling error of the largest step of the map against a run 10 times slower | 20 s of one core at tt |
-| ota_offset | ota | x(0) − 3/2 at x = 3/2 after offset storage, over 30 samples, with the array's own part from an ideal amplifier beside it | 218 s of one core for the 30 samples at tt |
+| array_input | cap_array | the sample transfer alone with the ideal amplifier at x = 0, 3/2 and 3, over 30 mismatch samples: the array's input gain and offset | 0.6 s of one core per input and sample |
+| ota_settling | ota | the OTA in the integrator with the extracted array: eight transfers of the map and φT at three inputs, each at 10 MHz against a run 10 times slower, fitted as an affine map and priced on the model | 87 s of one core at tt |
+| ota_offset | ota | the OTA's own part of x(0) − 3/2 at x = 3/2 after offset storage, over 30 samples, from one deck run with the OTA and with an ideal amplifier | 20 s of one core per sample at tt |
 | `make mc SAMPLES=300` | cap_array | cap_weights over more mismatch samples, outside CI, with a report ([doc/mc_report.md](doc/mc_report.md)) | 106 s for 300 samples with two ngspice runs at a time, on the working tree of the centred mapping while other runs shared the machine |
 | CELL_char | each gallery device | Vth and Id of the extracted device against its schematic at every corner ([doc/primitives.md](doc/primitives.md)) | 0.5 s of one core per corner, timed alone at tt |
 | CELL_match | each gallery pair and mirror | a pair's input offset or a mirror's ratio error in mV of threshold, at every corner and over 30 samples ([doc/primitives.md](doc/primitives.md)) | 1.4 s of one core per corner or sample, timed alone at tt |
@@ -100,6 +102,7 @@ The figures below come from `signoff run signoff/negbeta_adc.toml` in `make test
 | edge_bottom_mismatch, 30 samples, mean ± 3σ | −0.00519 to 0.00519 | −0.00483 to 0.00467 |
 | array_map_offset at tt, ss_cold, ff_hot | ±0.00082 | −0.00011, −0.00010, −0.00011 |
 | array_map_stray_beta at tt, ss_cold, ff_hot | at most 2.2e-4 | 4.9e-7, 3.9e-7, 5.7e-7 |
+| array_input_mismatch at x = 0, 3/2 and 3, 30 samples, mean ± 3σ (on 403f945) | −0.00512 to 0.00512 | −0.00131 to 0.00226, −0.00205 to 0.00169, −0.00418 to 0.00250 |
 
 Over 300 samples (`make mc SAMPLES=300`, outside CI) edge_top reaches −0.005603 at mean − 3σ, just past its row, and stands in signoff/pending as a miss (doc/mc_report.md).
 

@@ -121,12 +121,17 @@ The edge figures follow the centred map u(n+1) = high b(n) + low (1 − b(n)) �
 | array_map_offset | −0.00082 to 0.00082 | −0.000107 | −0.000102 | −0.000111 | |
 | array_map_stray_beta | at most 2.2e-4 | 4.9e-7 | 3.9e-7 | 5.7e-7 | |
 | array_map_stray_terms | at most 1.7e-4 | 4.4e-7 | 2.2e-7 | 5.3e-7 | |
+| array_input_mismatch, at x = 0, 3/2 and 3 | −0.00512 to 0.00512 | | | | −0.00131 to 0.00226, −0.00205 to 0.00169, −0.00418 to 0.00250 |
 
 Every row is met on signoff's 30 samples. Figures in brackets are printed but judged only over samples. The nominal edges lie 2.4e-4 to 3.6e-4 inside the images, mostly because the wiring puts beta 1.2e-4 above 5/3 and the two-cycle moves by 2.25 times that.
 
 Over 300 samples beta runs from 1.66467 to 1.66886 (σ 6.97e-4, against 7.05e-4 from the kit's model), edge_gain from 0.99811 to 1.00180 and edge_bottom from −0.00515 to 0.00464, all inside their rows. edge_top runs from −0.005603 to 0.005189 and misses its row by 1.3e-5. Its σ of 1.80e-3 is close to the kit's model for this figure (1.87e-3), and the mean of −2.1e-4 carries the nominal offset. The edge rows take the model's 3σ as their limits, with no allowance for that offset or for the spread of a σ estimated from 30 samples (about 13 %). A set of 30 samples from this array therefore lands on either side of either edge row about equally often, and the pass on signoff's seeds is no margin.
 
 edge_gain_mismatch holds the input's gain to the kit's model. Cs_P is 3 units and Cf1 − Cf0 of both halves is 6 units, the difference of 30 independent units, so σ = σu sqrt(1/3 + 30/36) = 6.23e-4 with σu = 4.7e-3/8.15, and the limits are 1 ± 3σ (1 + 3/sqrt(58)), where the factor allows for a σ estimated from 30 samples. The edge rows take the error budget's 3σ edge margins for 8 µm units, 0.00559 at the top and 0.00519 at the bottom, which set the top of its gain window at 76.7 dB ([error_budget.md](studies/error_budget.md)). Before the centred mapping the rows held 3 (Cs_P + Cs_N)/(Cf1_P + Cf1_N) and (Cf0 + Cf1)/Cf1 − β, which guard the wrong combinations of the centred map (finding U6). The array before the overhang of the bottom tracks missed both of those (edge_gain 0.998857 against 0.998863, edge_top −0.002434 against −0.0022).
+
+array_input_mismatch holds the array's input gain and offset over mismatch (finding V3). Cs sits on the P half only, so on φT the input's charge is scaled by Ci_P alone while the reference terms are scaled by both halves, and Ci_P against Ci_N moves x(0) besides Cs against Cf0 and Cf1, which edge_gain_mismatch does not see. `benches/array_map.py --sample-only` runs the same deck as array_map as far as the end of φT, once for each x = 0, 3/2 and 3 (`at = {x = [0, 1.5, 3]}`) and each of signoff's 30 samples at tt, and prints x(0) − x. Its line, ±5.12e-3 units, is the error budget's (doc/studies/error_budget.md, "The array's input gain and offset"). The figures above come from `make` on the working tree committed as 403f945. σ is 5.95e-4, 6.24e-4 and 1.11e-3 at the three inputs against 6.5e-4, 6.2e-4 and 1.03e-3 from the kit's model, and the means, +4.7e-4, −1.8e-4 and −8.4e-4, are the sample's error line of the nominal array. With the summing nodes' common mode free, Ci_P against Ci_N counts for little at x = 3/2 (Ci_P 0.35 % high and Ci_N 0.35 % low move x(0) there by −3.6e-4 on the model) and fully at the ends (Ci_P 1 % high alone moves x = 0 by 7.7e-3).
+
+`make check-figures` runs `python -m sugarcells.checks.input_mismatch build/signoff/negbeta_adc/spec --samples 30`. For every sample it takes array_input's error less array_map's nominal error at tt at each x, and the model's x(0) error on the group weights that cap_weights printed for the same sample (both halves, Ci included) less the same on the nominal weights. Both benches use the sample's seed and draw the array's units first and in the same order, so they see the same units (all 99 units printed equal in a cap_weights deck and an array_input deck with the header of sample 1). The two differ by 4.1e-5 at most (sample 21, x = 3) against a tolerance of 1e-4, most of it because the model leaves out the summing nodes' strays. A model result doubled fails at sample 1. Swapped halves fail at 28 of the 30 samples, because at samples 1 and 24 Cs_P and Cs_N happen to match closely, which is why the check reads all 30.
 
 ### Capacitances and strays at tt
 
