@@ -123,6 +123,13 @@ Findings
        steps settles to 0.17 %, 0.12 % and 0.24 % (tt, ss_cold, ff_hot)
        against the budget's 1 % with φA at 65 ns and IBIAS 2.1 µA. The fault
        itself comes with the layout, step 7 (``fails = "spec:ota_settling"``).
+       A run of the settling bench on the schematic with the tail at 18
+       fingers instead of 36 (the fault's change, by hand outside signoff,
+       after b3eea0e) settled to 0.196 % at tt and 0.166 % at ss_cold, with
+       settling_residual 0.042 and 0.047. The common-mode feedback drives the
+       tail's gate and the pfet loads set the current, so neither row catches
+       the fault as planned, and step 7 must list it or find the row that
+       does.
      - open
    * - R4
      - The θ ends have margin on the outward side only. 6 mV of threshold

@@ -3,14 +3,15 @@
 import sys
 
 from sugarcells.cli import run
-from sugarcells.layout import current_mirror, diff_pair, mim_array, mos
-from sugarcells.params import CurrentMirror, DiffPair, MimArray, Mos
+from sugarcells.layout import current_mirror, diff_pair, mim_array, mos, ota
+from sugarcells.params import CurrentMirror, DiffPair, MimArray, Mos, Ota
 
 WRITERS = {
     MimArray: mim_array.write_gds,
     Mos: mos.write_gds,
     DiffPair: diff_pair.write_gds,
     CurrentMirror: current_mirror.write_gds,
+    Ota: ota.write_gds,
 }
 
 

@@ -50,10 +50,10 @@ class Channel:
     groups run side by side, and the top tracks follow the same order.
     """
 
-    def __init__(self, groups, vss):
-        order = [vss]
+    def __init__(self, groups, vss, shields=True):
+        order = [vss] if shields else []
         for group in sorted(groups):
-            order += [group, vss]
+            order += [group, vss] if shields else [group]
         self.order = order
 
         pitch = BOTTOM_TRACK_WIDTH + BOTTOM_TRACK_GAP
@@ -78,17 +78,17 @@ class Geometry:
     of each column, ring included. The buses alternate with VSS like the tracks.
     """
 
-    def __init__(self, unit_w, unit_l, nets, column_groups):
+    def __init__(self, unit_w, unit_l, nets, column_groups, shields=True):
         self.w = unit_w
         self.l = unit_l
         self.nets = nets
         self.vss = nets - 1
-        self.channels = [Channel(groups, self.vss) for groups in column_groups]
+        self.channels = [Channel(groups, self.vss, shields) for groups in column_groups]
 
-        # buses from the array outwards: VSS, group 0, VSS, group 1, ...
+        # buses from the array outwards: VSS, group 0, VSS, group 1, ... or the groups alone
         self.bus_order = []
         for group in range(self.vss):
-            self.bus_order += [self.vss, group]
+            self.bus_order += [self.vss, group] if shields else [group]
 
         stub_end = max(channel.stub_end for channel in self.channels)
         self.pitch_x = tech.snap(unit_w + stub_end + tech.CAPM_UNRELATED_MET3_SPACE + 0.06)
@@ -124,20 +124,27 @@ def check_geometry(geometry):
         raise ValueError(f"unit of {geometry.l} um leaves {band_gap:.3f} um between its stubs")
 
 
-def draw(layout, params, name=None):
-    """Draw the array of a MimArray parameter set and return its cell."""
+def draw(layout, params, name=None, ring=True, shields=True):
+    """Draw the array of a MimArray parameter set and return its cell.
+
+    ring=False leaves out the ring of dummies, and shields=False the VSS tracks and buses
+    beside the groups' own, for a lone unit inside a larger cell.
+    """
+    if not shields and (ring or any(group == DUMMY for _, _, group in params.sites())):
+        raise ValueError("an array without shields has no VSS track for dummies, so it takes no ring and no dummy site")
     names = list(params.groups)
     vss = len(names)
-    columns = params.columns + 2
-    rows = len(params.rows) + 2
+    margin = 1 if ring else 0
+    columns = params.columns + 2 * margin
+    rows = len(params.rows) + 2 * margin
     track_of = {group: index for index, group in enumerate(names)}
     track_of[DUMMY] = vss
-    inner = {(column + 1, row + 1): group for column, row, group in params.sites()}
+    inner = {(column + margin, row + margin): group for column, row, group in params.sites()}
     column_groups = [{track_of[group] for (site_column, _), group in inner.items()
                       if site_column == column and group != DUMMY}
                      for column in range(columns)]
 
-    geometry = Geometry(params.unit_w, params.unit_l, vss + 1, column_groups)
+    geometry = Geometry(params.unit_w, params.unit_l, vss + 1, column_groups, shields)
     check_geometry(geometry)
     cell = layout.create_cell(name or params.name)
     paint = Painter(layout, cell)
@@ -243,7 +250,8 @@ def _buses(paint, g, columns, rows, names):
         paint.box("met1", left, bottom - half, bottom_end, bottom + half)
 
     # VSS strap in met2 joins every VSS bus of both kinds
-    paint.box("met2", STRAP_X - half, bottom_bus[-1] - half, STRAP_X + half, top_bus[-1] + half)
+    if g.vss in g.bus_order:
+        paint.box("met2", STRAP_X - half, bottom_bus[-1] - half, STRAP_X + half, top_bus[-1] + half)
     for index, net in enumerate(g.bus_order):
         if net == g.vss:
             paint.cut("via1", STRAP_X, bottom_bus[index], tech.VIA1_SIZE)
@@ -255,8 +263,9 @@ def _buses(paint, g, columns, rows, names):
         paint.label("met3", f"{group.upper()}_TOP", top_end - 1.0, y - half, top_end, y + half)
         y = bottom_bus[g.bus_of(k)]
         paint.label("met1", f"{group.upper()}_BOT", bottom_end - 1.0, y - half, bottom_end, y + half)
-    y = top_bus[g.bus_of(g.vss)]
-    paint.label("met3", "VSS", top_end - 1.0, y - half, top_end, y + half)
+    if g.vss in g.bus_order:
+        y = top_bus[g.bus_of(g.vss)]
+        paint.label("met3", "VSS", top_end - 1.0, y - half, top_end, y + half)
 
 
 def write_gds(params, path):

@@ -2,7 +2,7 @@
 
 sugarcells is a Python library of SKY130 layout primitives, and the switched-capacitor A/D converter that we build from it. The converter follows "Circuit Implementation of an A/D Converter Based on the Negative β-Map with a Discrete-Time Integrator" (section 3.2, the damped integrator of eq. (15)) with β = 5/3, s = 3 and L = 13 bit clocks per conversion at 10 MHz. It is meant for sensor nodes that wake, convert within microseconds and sleep again, so the specification (signoff/negbeta_adc.limits.toml) asks for a short wake time and under 1 µA in power-down as well as the decode accuracy.
 
-The reference model `sugarcells.model` holds the map of eqs. (4) and (6), both decoder forms and the voltage mapping of the differential integrator, and every transistor-level result will be judged against it. The integrator's differential output holds the state centred on the middle of the domain, Vod = Vr (x − 3/2), so that the OTA works over Vod = ±1.5 Vr, where its gain is flattest, and the decoder is the centred radix-only form x = 3/2 + Σ (−1)^n B^−(n+1) (2 b(n) − 1) with B from the estimator. So far the capacitor array of the fully differential integrator is built: two halves of Ci 3, Ck 8, Cf0 6, Cf1 9 and Cs 3 units of 8 µm, 58 cap_mim_m3_1 units in one exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS, its extracted weights meet the beta rows and our edge rows at every corner and over 30 mismatch samples, and in an integrator of ideal switches it realises the map and ignores strays on its plates. Its design is described in [doc/cap_array.md](doc/cap_array.md). The OTA exists as a schematic (cells/ota.toml, [doc/ota.md](doc/ota.md)): a telescopic fully differential amplifier with switched-capacitor common-mode feedback, offset storage and power-down, measured in the integrator with the extracted array. With φA over two thirds of the 100 ns clock and IBIAS at 2.1 µA its schematic holds every OTA row at every corner: the least gain over the domain's range is 67.3 dB (ff_hot) against the 60 dB row, the greatest 72.6 dB under the error budget's 76.7 dB, 1/A changes by at most 4.3e-5 there against the budget's 5e-5, the largest steps settle to 0.12 to 0.24 % against the budget's 1 %, what the settling leaves beyond an affine map costs at most 0.035 of the decode limit against 0.05, and the OTA's own part of the offset reaches 1.22e-3 units at 3σ against 1.5e-3. Its current, 77 to 83 µA, is over the error budget's allowance, and that miss is listed in signoff/pending. The library's other primitives so far are the MOS device in its guard ring, the differential pair and the current mirror, with dummies, each characterised against the kit's models in the gallery ([doc/primitives.md](doc/primitives.md), [doc/gallery.md](doc/gallery.md)). The other blocks are listed in signoff/pending until they exist. Each finding of the design review, with its severity and the test or step of work that covers it, is in [doc/design_review.rst](doc/design_review.rst).
+The reference model `sugarcells.model` holds the map of eqs. (4) and (6), both decoder forms and the voltage mapping of the differential integrator, and every transistor-level result will be judged against it. The integrator's differential output holds the state centred on the middle of the domain, Vod = Vr (x − 3/2), so that the OTA works over Vod = ±1.5 Vr, where its gain is flattest, and the decoder is the centred radix-only form x = 3/2 + Σ (−1)^n B^−(n+1) (2 b(n) − 1) with B from the estimator. So far the capacitor array of the fully differential integrator is built: two halves of Ci 3, Ck 8, Cf0 6, Cf1 9 and Cs 3 units of 8 µm, 58 cap_mim_m3_1 units in one exact common-centroid placement inside a ring of dummies. It is clean in DRC and LVS, its extracted weights meet the beta rows and our edge rows at every corner and over 30 mismatch samples, and in an integrator of ideal switches it realises the map and ignores strays on its plates. Its design is described in [doc/cap_array.md](doc/cap_array.md). The OTA exists as a schematic (cells/ota.toml, [doc/ota.md](doc/ota.md)): a telescopic fully differential amplifier with switched-capacitor common-mode feedback, offset storage and power-down, measured in the integrator with the extracted array. With φA over two thirds of the 100 ns clock and IBIAS at 2.1 µA its schematic holds every OTA row at every corner: the least gain over the domain's range is 67.3 dB (ff_hot) against the 60 dB row, the greatest 72.6 dB under the error budget's 76.7 dB, 1/A changes by at most 4.3e-5 there against the budget's 5e-5, the largest steps settle to 0.12 to 0.24 % against the budget's 1 %, what the settling leaves beyond an affine map costs at most 0.035 of the decode limit against 0.05, and the OTA's own part of the offset reaches 1.22e-3 units at 3σ against 1.5e-3. Its current, 77 to 83 µA, is over the error budget's allowance, and that miss is listed in signoff/pending. A first layout of the OTA (sugarcells/layout/ota.py) is clean in DRC and LVS on its own, but its extracted common-mode feedback does not hold in the integrator, so it is not in the converter's library yet, and the OTA misses 2 µs of start-up from power-down unless the clocks give its common-mode feedback a faster burst first. The library's other primitives so far are the MOS device in its guard ring, the differential pair and the current mirror, with dummies, each characterised against the kit's models in the gallery ([doc/primitives.md](doc/primitives.md), [doc/gallery.md](doc/gallery.md)). The other blocks are listed in signoff/pending until they exist. Each finding of the design review, with its severity and the test or step of work that covers it, is in [doc/design_review.rst](doc/design_review.rst).
 
 ![cap_array](doc/cap_array.png)
 
@@ -19,7 +19,7 @@ sugarcells/
   integrator.py        the integrator's switches and the clock split that the benches share
   model.py             reference model: the map, both decoders, the integrator in volts and units
   estimator.py         radix B from the converter's own bits
-  layout/              klayout.db generators: MIM array, MOS device, guard ring, diff pair, current mirror
+  layout/              klayout.db generators: MIM array, MOS device, guard ring, diff pair, current mirror, and a first OTA
   netlist/             Hdl21 generators of the same
   checks/              our own checks: signoff's figures, the array's input error against the model, the common centroid, the guard rings
 benches/cap_weights.sp ngspice deck for the capacitor weights
@@ -36,7 +36,7 @@ studies/
   devices/             ngspice decks for switch, leakage, gm/Id and MIM figures
   budget/              error budget, its columns, the OTA's gain curve and settling priced on the model, the convert cases
   review2/             the first plan's single-ended map behind the second review's cases, kept as its record
-  ota/                 the plot of the OTA's settling step, offset storage in a short sampling clock, the summing node's stray
+  ota/                 the plot of the OTA's settling step, offset storage in a short sampling clock, the summing node's stray, start-up from power-down
 scripts/
   layout_png.py        layout picture for the docs
   hdl21_python.sh      finds a Python that Hdl21 installs on

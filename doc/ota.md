@@ -1,6 +1,6 @@
 # The OTA
 
-This is the converter's integrating amplifier, at schematic level (step 6 of the order of work). Its layout is step 7. The parameter file is cells/ota.toml, the netlist generator is sugarcells/netlist/ota.py, and the benches are benches/ota_dc.py and benches/ota_integrator.py. The figures below come from the `signoff run signoff/negbeta_adc.toml` of `make` on the working tree committed as 403f945, which split the clock into a φA of 65 ns and a φB of 25 ns and set IBIAS to 2.1 µA, unless a line names another run. The devices of cells/ota.toml have had their present sizes since e118778. The same figures are printed by every CI run in build/signoff/negbeta_adc/spec/.
+This is the converter's integrating amplifier, signed off at schematic level. A first layout is drawn (see "Layout, a first version"), and bringing it through sign-off is step 7 of the order of work. The parameter file is cells/ota.toml, the netlist generator is sugarcells/netlist/ota.py, and the benches are benches/ota_dc.py and benches/ota_integrator.py. The figures below come from the `signoff run signoff/negbeta_adc.toml` of `make` on the working tree committed as 403f945, which split the clock into a φA of 65 ns and a φB of 25 ns and set IBIAS to 2.1 µA, unless a line names another run. The devices of cells/ota.toml have had their present sizes since e118778. The same figures are printed by every CI run in build/signoff/negbeta_adc/spec/.
 
 ## What it has to do
 
@@ -145,6 +145,46 @@ Those shields keep apart top plates that sit on one node, because every top plat
 
 `summing_stray.py` printed the right column with the variant's extracted netlist (made in a temporary folder, not committed) as its argument, on the working tree of 403f945 with IBIAS 2.1 µA. So the stray could fall by 43 %, f would rise by 8 % and the OTA could save about 7 µA (8.5 %) for the same settling, a little more under the square law and a little less in weak inversion. The benches ran the variant at IBIAS 2.2 µA against today's array at 2.4 µA (on f118499, before the split changed): the settling error of the largest step came out 0.700, 0.618 and 0.852 % against 0.697, 0.622 and 0.850 %. The variant also moves the sample's error line (sample_offset from −1.07e-4 to +1.24e-4), because that line depends on the balance between the halves, so any change of the routing must be rerun through array_map. The converter's own summing-node switches and wiring to the OTA will add stray that the array does not have. We leave the array as it is in this issue and give the variant to the array's next change.
 
+## Start-up from power-down
+
+After power-down CMC sits at VSS and the outputs and gates are parked at VCM. When PD falls the tail is off, the loads pull both outputs towards VDD, and the common-mode feedback must bring CMC up one clock at a time through Cr. `.venv/bin/python studies/ota/startup.py` runs the offset bench's deck without its `.ic`, from the operating point with PD high, releases PD at 200 ns and holds φC with PHC high and CM1 and CM2 clocked. It prints three times from the fall of PD: until the output common mode at the end of φA stays within 5 mV of VCM, until its waveform over a whole clock stays within 5 mV of the last clock's, and until GP − GN stays within 20 µV (1e-4 of Vr) of its last value. The runs below were made on the schematic with the design of 403f945 and signoff's headers, in /tmp, and are not committed. The ss_cold and ff_hot samples used signoff's headers with mismatch switched on and seeds 1 and 2.
+
+| run | common mode over a clock, today | GP − GN, today | with 40 clocks of 25 ns first and PHC from 500 ns |
+|---|---|---|---|
+| tt | 2.3 µs | | 1.0 µs |
+| ss_cold | 3.0 µs | | 1.1 µs |
+| ff_hot | 2.2 µs | | 1.1 µs |
+| tt samples 1 to 3 | 2.3 µs | 1.4 to 1.7 µs | 1.0 µs, 0.6 µs |
+| ss_cold samples 1 and 2 | 3.3 and 3.6 µs | 2.2 µs, and not within the 50 clocks of the run | 1.1 and 1.6 µs, 0.8 and 2.4 µs |
+| ff_hot samples 1 and 2 | 2.3 and 2.1 µs | 1.9 and 1.5 µs | 1.1 µs, 0.6 µs |
+
+The OTA misses the 2 µs target at every corner. A larger Cr moves CMC faster per clock: 4 × 4 µm brought the start-up under 1 µs at every corner, but it raised ota_settling_residual at ss_cold from 0.035 to 0.17, and 3 × 3 µm to 0.20, so both were rejected. A larger Cc alone was slower (3.6 µs), and tying CMC to NB for 300 ns after PD was worse at ss_cold (2.5 µs), because NB sits up to 14 mV from CMC's final level there. The clock rate is the lever that costs the OTA nothing: 40 clocks of CM1 and CM2 at 25 ns after PD falls, with PHC from 500 ns, settle every run within 1.1 µs except ss_cold sample 2 (1.6 µs for the common mode and 2.4 µs for GP − GN). That is a requirement on the clocks cell, which must make such a burst from the 10 MHz CLK, and 20 clocks of 50 ns were not enough (2.1 µs at ss_cold). The OTA itself is left as it is.
+
+Two steady-state effects make "within 5 mV of VCM" hard to read. At the end of φA the common mode sits at VCM plus CMC − NB, the mismatch of the tail against the loads, which is 3.5 mV at tt, 6.9 mV at ff_hot and up to 14.7 mV on the mismatch samples, so the end-of-φA criterion is not met at ff_hot and on tt sample 1 whatever the start-up does. Each time CM2 opens, the charge injected onto CMC lowers it by about 1.2 mV and the outputs rise by 8 mV at tt and up to 24 mV at ss_cold within the clock, which the "13 to 20 mV above VCM after 2 µs" of the first design also showed. The study therefore judges the common mode against its own last clock. The storage switch is also weak at ss_cold: about 90 µV of the offset is not stored on ss_cold sample 2 with the 2 µm switch, and a wider switch stores it but raises x0_ota at tt (9.6e-4 at 4 µm and 1.53e-3 at 8 µm on tt sample 2). ota_offset runs at tt only, so signoff does not see the ss_cold part.
+
+## Layout, a first version
+
+sugarcells/layout/ota.py draws the OTA of cells/ota.toml from the library's own cells. Every device stands in one row in its own guard ring, under a channel of met2 tracks with one track for each net, and Cos, Cc and Cr stand above the channel as lone mim_array units (a ring-less, shield-less option of the primitive that leaves every gallery GDS identical by KLayout's LayoutDiff). Each pin reaches its own net's track through a met3 stub and a via2, so no two nets cross on one layer. The two halves, and the channel with their nets swapped, are mirror images about the axis. The loads are one interdigitated diff_pair with two dummies at each end on the axis, and the tail is drawn as two mirrored halves of 18 fingers, which LVS merges into the schematic's one device of 36. The input pair and the cascodes are mos cells and not diff_pair cells, because the diff_pair primitive needs a length of at least 0.52 µm (the input pair's is 0.25 µm) and a common source (each cascode has its own). The bias mirrors are mos cells too, because their references are single fingers, which the finger rows cannot hold. Pins are labelled on met2 at the cell's edge with the schematic's names.
+
+![the OTA's first layout](ota_layout.png)
+
+The cell is 437 × 58 µm (25184 µm²). On a configuration of its own outside the converter's sign-off (`signoff run ... --only drc,lvs,pex` with the OTA as its only cell, in /tmp, on the working tree after b3eea0e) it is clean in DRC with Magic's full deck, LVS matches its 46 devices and 17 ports with their sizes, the extraction holds about 1.6 pF of wiring, and every device is inside its ring (sugarcells/checks/rings.py). tests/test_ota_layout.py holds the pins, the mirror symmetry, the placement and the refusals.
+
+The layout is not in the converter's library yet, because the extracted OTA does not work in the integrator. Its common-mode feedback sets the output common mode through Cc and Cr of 2 × 2 µm MIM (about 9 fF each), and a few femtofarads of wiring on CMC, with about 1 fF of coupling from the CM2 clock, move it. The runs below were made by hand at tt on extracted netlists with signoff's headers, in /tmp, not committed:
+
+| netlist | settling_error | settling_residual |
+|---|---|---|
+| schematic | 0.168 % | 0.018 |
+| first layout with its wiring removed | 0.140 % | 0.011 |
+| first layout (CMC 163 fF of wiring, CM2 to CMC 8.7 fF) | the output common mode sat at 1.13 to 1.45 V in φC | |
+| second layout | 0.569 % | 0.179 |
+| second layout without the wiring on CMC | 0.430 % | 0.087 |
+| layout of today (CMC 60 fF, CM2 to CMC 1.2 fF) | the bench refused it: φT from x = 0 ended at u = −1.437, no largest step | |
+| Cc and Cr of 10 × 10 µm, schematic | 2.09 % | 0.092 |
+| Cc and Cr of 10 × 10 µm, layout | 3.00 % | 0.173 |
+
+ota_dc on today's extracted layout gave 71.3, 70.3 and 69.5 dB of least gain and 82.6, 77.5 and 85.5 µA at tt, ss_cold and ff_hot, and a change of 1/A of 5.83e-5 at ss_cold, over the 5e-5 row. Larger Cc and Cr make the common mode robust, but load the outputs so much that even the schematic misses both settling rows, and the start-up study above rejects a larger Cr for the same reason. The common-mode feedback needs a design change (its capacitor sizes with the bias current, or another scheme) before the layout can join the library, so step 7 goes on from here.
+
 ## Settling: the attempts of the first design
 
 Each attempt was a run of the first ota_settling bench (the largest step only, φA from 2 to 47 % of the clock), at tt unless a corner is named, with one parameter file. The runs were made in /tmp during the session and are not committed. The first design had 16 × 2 µm input fingers at 0.5 µm, Cos 16 × 16 µm, Cc and Cr 4 × 4 µm and IBIAS 4 µA. Its settling time constant was 15 ns, where the budget asks for 8.7 ns.
@@ -167,10 +207,10 @@ A first storage switch, a transmission gate of 2 µm lvt devices, gave most of t
 
 ## Not done
 
-- The layout, and every figure on an extracted OTA (step 7).
+- The layout in the converter's library, and every figure on an extracted OTA (step 7). A first layout is drawn and clean in DRC and LVS on its own, but its extracted common-mode feedback does not hold (see the layout section).
 - A noise figure of the OTA: the budget's 0.80 mV of transfer noise assumes the OTA adds half as much again as kT/C, and no noise run was made.
 - The storage switch in the converter's own clocks. The benches' sampling clock lasts 2 µs. `.venv/bin/python studies/ota/short_storage.py` reruns the offset deck with PHC closed only for the last 87 ns, the OTA open-loop before that. It moved x(0) by at most 8.3e-5 units over the three corners and three mismatch samples at tt, with the headers of the make test run at e118778. At x = 3/2 under the centred table it moved x(0) by at most 2.1e-5 units, with the headers of `make` on the working tree that was committed as d70447c. The clocks issue must still show the storage in the converter's real φC, with the state that a conversion leaves. The study was not rerun with the 65 ns φA and IBIAS 2.1 µA.
 - The settling bench has ideal switches except Ci's series switch, so the residual's price holds for the OTA and the array alone. The real switches' resistances and injections come with map_fit (step 8).
 - The offset bench's ideal run is numerically fragile: on a stand-in array with no stray on its plates it stops on a timestep too small as φT's φA closes (tests/test_ota_offset.py, listed as miss:ota_offset_ideal_run_without_strays). On the extracted array every one of the 30 samples ran.
-- Wake: after power-down the feedback starts with CMC at VSS, and the outputs rise to VDD. In the settling runs of attempt 6, which started that way, it converged to within 10 mV of VCM in about 1.5 µs at all three corners. With the 2 × 2 µm capacitors of the kept design (attempt 8), the output common mode was still 13 to 20 mV above VCM after 2 µs. The committed benches start CMC at 0.65 V instead. This start-up counts in the 5 µs wake time, and no wake bench measures it yet.
 - The crossings.
+- The planted fault ota_tail_half_width. With the tail at 18 fingers instead of 36 the schematic settled to 0.196 % at tt and 0.166 % at ss_cold (settling_residual 0.042 and 0.047), by hand on the working tree after b3eea0e. The common-mode feedback drives the tail's gate, and the pfet loads set the current, so halving the tail changes little, and ota_settling will not catch the fault that the plan gives it.
