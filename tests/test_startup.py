@@ -131,10 +131,20 @@ def test_fast_clocks_come_first():
     assert round(found[0][1] * 1e9, 3) == 212.5 and round(found[-1][1] * 1e9, 3) == 450
 
 
+def stand_ins(folder):
+    """An OTA and a cap_array with the benches' ports and no devices, for decks that are only read."""
+    ota = folder / "ota.spice"
+    ota.write_text(f".subckt ota {' '.join(startup.bench.OTA_PORTS)}\n.ends\n")
+    ports = [f"{group}_{half}_{plate}".upper() for group in ("ci", "ck", "cf0", "cf1", "cs") for half in "pn"
+             for plate in ("top", "bot")] + ["VSS"]
+    array = folder / "array.spice"
+    array.write_text(f".subckt cap_array {' '.join(ports)}\n.ends\n")
+    return ota, array, ports
+
+
 def test_the_deck_starts_in_power_down_with_no_ic(tmp_path):
-    ports, _ = startup.subckt(startup.bench.ARRAY_NETLIST, startup.bench.ARRAY)
-    setup = startup.bench.Setup(tmp_path, Path("h.spice"), Path("n.spice"), startup.bench.ARRAY_NETLIST, ports, 1.8,
-                                2.1e-6)
+    _, array, ports = stand_ins(tmp_path)
+    setup = startup.bench.Setup(tmp_path, Path("h.spice"), Path("n.spice"), array, ports, 1.8, 2.1e-6)
     text = startup.deck(setup, startup.Start(reset=1e-7), "out.txt", CLOCKS)
     lines = {line.split()[0]: line for line in text.splitlines() if line.split()}
     assert ".ic" not in lines
@@ -148,29 +158,31 @@ def test_the_deck_starts_in_power_down_with_no_ic(tmp_path):
 def inputs(tmp_path):
     header = tmp_path / "tt.spice"
     header.write_text(".param vdd=1.8\n")
-    return header
+    ota, array, _ = stand_ins(tmp_path)
+    return ["--header", str(header), "--netlist", str(ota), "--array", str(array)]
 
 
-def test_main_fails_on_a_missing_netlist(tmp_path, inputs):
-    assert startup.main(["--header", str(inputs), "--netlist", str(tmp_path / "none.spice"),
-                         "--dir", str(tmp_path)]) == 1
+def test_main_fails_on_a_missing_netlist(tmp_path, inputs, capsys):
+    assert startup.main(inputs + ["--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)]) == 1
+    assert "none.spice is missing" in capsys.readouterr().err
 
 
-def test_main_fails_on_a_failed_run(tmp_path, inputs, monkeypatch):
+def test_main_fails_on_a_failed_run(tmp_path, inputs, monkeypatch, capsys):
     def failed(*arguments):
         raise SpiceError("ngspice failed")
     monkeypatch.setattr(startup, "run", failed)
-    assert startup.main(["--header", str(inputs), "--dir", str(tmp_path)]) == 1
+    assert startup.main(inputs + ["--dir", str(tmp_path)]) == 1
+    assert "ngspice failed" in capsys.readouterr().err
 
 
 def test_main_fails_when_a_figure_never_settles(tmp_path, inputs, monkeypatch, capsys):
     never = startup.Startup(0.0, None, 0.0, 0.0, (0.0, 0.0), 0.0, 0.66)
     settled = startup.Startup(6.7e-8, 1e-7, 2e-7, 0.0, (0.0, 0.0), 0.0, 0.66)
     monkeypatch.setattr(startup, "simulate", lambda *arguments: never)
-    assert startup.main(["--header", str(inputs), "--dir", str(tmp_path)]) == 1
+    assert startup.main(inputs + ["--dir", str(tmp_path)]) == 1
     assert "never" in capsys.readouterr().out
     monkeypatch.setattr(startup, "simulate", lambda *arguments: settled)
-    assert startup.main(["--header", str(inputs), "--dir", str(tmp_path)]) == 0
+    assert startup.main(inputs + ["--dir", str(tmp_path)]) == 0
 
 
 def test_main_refuses_unknown_runs_and_bad_options(tmp_path):

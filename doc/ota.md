@@ -168,7 +168,7 @@ sugarcells/layout/ota.py draws the OTA of cells/ota.toml from the library's own 
 
 ![the OTA's first layout](ota_layout.png)
 
-The cell is 437 × 58 µm (25184 µm²). On a configuration of its own outside the converter's sign-off (`signoff run ... --only drc,lvs,pex` with the OTA as its only cell, in /tmp, on the working tree after b3eea0e) it is clean in DRC with Magic's full deck, LVS matches its 46 devices and 17 ports with their sizes, the extraction holds about 1.6 pF of wiring, and every device is inside its ring (sugarcells/checks/rings.py). tests/test_ota_layout.py holds the pins, the mirror symmetry, the placement and the refusals.
+The cell is 437 × 58 µm (25184 µm²). On a configuration of its own outside the converter's sign-off (`signoff run ... --only drc,lvs,pex` with the OTA as its only cell, in /tmp, on the working tree that was committed as a7a82a6, whose generator writes a GDS identical to it by LayoutDiff) it is clean in DRC with Magic's full deck, LVS matches its 46 devices and 17 ports with their sizes, the extraction holds about 1.6 pF of wiring, and every device is inside its ring (sugarcells/checks/rings.py). tests/test_ota_layout.py holds the pins, the mirror symmetry, the placement and the refusals.
 
 The layout is not in the converter's library yet, because the extracted OTA does not work in the integrator. Its common-mode feedback sets the output common mode through Cc and Cr of 2 × 2 µm MIM (about 9 fF each), and a few femtofarads of wiring on CMC, with about 1 fF of coupling from the CM2 clock, move it. The runs below were made by hand at tt on extracted netlists with signoff's headers, in /tmp, not committed:
 
