@@ -1,11 +1,10 @@
 """array_map: the extracted cap_array in a differential integrator of ideal switches and amplifier.
 
-A sampling clock and 13 bit clocks run at theta = 1.5 for a few inputs, and the centred map
-u(n+1) = high b(n) + low (1 - b(n)) - B u(n) is fitted to u = Vod / Vr at the end of every
-phiA. The bits are compared with the reference model on the fitted map and with the ideal
-map, and a second run with 10 fF on every plate net measures what strays move.
+A sampling clock and 13 bit clocks run at theta = 1.5 for a few inputs, the centred map is fitted
+to u = Vod / Vr at the end of every phiA, and a second run with 10 fF on every plate net measures
+what strays move. With --sample-only it runs the sample transfer alone at SIGNOFF_X.
 
-Outside signoff: .venv/bin/python benches/array_map.py --header H --netlist N --dir D
+    .venv/bin/python benches/array_map.py [--sample-only] --header H --netlist N --dir D
 """
 
 import argparse

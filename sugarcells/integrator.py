@@ -1,11 +1,8 @@
-"""Switches of the differential integrator as the voltage-mapping table wires them, for the benches.
+"""Switches of the differential integrator as the voltage-mapping table wires them, and the clock split.
 
-benches/array_map.py and benches/ota_integrator.py both wire the extracted cap_array this
-way: ideal switches (the model `ideal`, closed at a control of 1) driven by clocks at 0 and
-1 (phic, phia, phib, strobe, late), an ideal comparator that the strobe latches into bit,
-and for each half the switches of Ck, Cf0, Cf1 and Cs. Ci's switches, and the amplifier,
-differ between the benches and are not here. The level of every left plate in every phase
-comes from the reference model's Mapping, so the benches wire the table that the model runs.
+benches/array_map.py and benches/ota_integrator.py both wire the extracted cap_array with these
+ideal switches, an ideal comparator and each left plate's levels from the reference model's
+Mapping, so the benches wire the table that the model runs. Ci's switches and the amplifier differ.
 """
 
 from dataclasses import dataclass

@@ -1,11 +1,10 @@
 """Case lists of the convert bench, tests/cases/convert.csv for CI and convert_all.csv for make cases.
 
-The model converter runs with every static error of the budget at its target, in every
-combination of signs and at both ends of the gain window, and the inputs with the largest
-worst error at each theta are the hard cases. Every listed input is converted at every theta,
-and each theta's list opens as OPENING says.
+The model converter runs with every static error of the budget at its target in every sign
+combination at both ends of the gain window, and the inputs with the largest worst error at each
+theta are the hard cases.
 
-Run from the repository root: .venv/bin/python studies/budget/cases.py
+    .venv/bin/python studies/budget/cases.py
 """
 import itertools
 import sys

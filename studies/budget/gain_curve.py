@@ -1,11 +1,9 @@
 """Share of the decode limit taken by the OTA's gain curve, from the points that ota_dc printed.
 
-1/A of each corner, linear between the points and scaled to the integrator's real feedback
-factor, goes into Converter's gain_curve. The share is the worst error after estimation less
-that of the same converter with 1/A fixed at its value at Vod = 0.
+1/A of each corner, linear between the points and scaled to the integrator's real feedback factor,
+goes into Converter's gain_curve, and the share is the worst error after estimation less that with
+1/A fixed at its value at Vod = 0.
 
-Run from the repository root after signoff has run ota_dc at every corner (SPECDIR defaults
-to signoff's spec folder):
     .venv/bin/python studies/budget/gain_curve.py [SPECDIR] [--vr V] [--spread S]
 """
 import math

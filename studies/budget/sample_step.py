@@ -1,10 +1,8 @@
 """Share of the decode limit taken by the sample's error line.
 
-The error of x(0), the common-mode step on phiT among it, is taken as a straight line in x.
-It runs in both signs and scaled with Vr, and the share is taken after estimation at both
-ends of the gain window.
+The error of x(0) is taken as a straight line in x, run in both signs and scaled with Vr, and the
+share is taken after estimation at both ends of the gain window.
 
-Run from the repository root:
     .venv/bin/python studies/budget/sample_step.py [--line OFFSET SLOPE | --from OUTPUT | --per-volt K] [--vr V]
 """
 import math

@@ -1,11 +1,9 @@
 """Offset storage in a short sampling clock: u(0) at x = 3/2 with PHC high for SHORT only, against the benches' 2 us.
 
-The offset bench's deck, with the OTA in the loop, runs as it is and again with PHC closed only
-for the last SHORT of the sampling clock, the OTA open-loop before it, on the headers of
-signoff's last run (the three corners of ota_settling and the first three samples of
-ota_offset), and u(0) of both and their difference are printed.
+The offset bench's deck runs as it is and again with PHC closed only for the last SHORT of the
+sampling clock, on the headers of signoff's last run, and prints u(0) of both and their difference.
 
-Run from the repository root after signoff: .venv/bin/python studies/ota/short_storage.py
+    .venv/bin/python studies/ota/short_storage.py
 """
 
 import sys

@@ -1,54 +1,9 @@
 """Check the OTA's bench figures against the error budget and two hand calculations.
 
-signoff keeps what benches/ota_dc.py printed in SPECDIR/ota_dc/CORNER/command.log and what
-benches/ota_integrator.py settling printed in SPECDIR/ota_settling/CORNER/command.log, and
-the extracted array netlist that this bench wires (NETLIST, build/signoff/negbeta_adc/netlists/
-cap_array.spice in signoff). We
-read ota_dc at tt, ss_cold and ff_hot and ota_settling at tt, and fail when
-
-- gain_db_max, the greatest gain inside the domain's range (Vod within +-1.5 Vr), is above
-  GAIN_MAX_DB at any corner, the upper bound that the domain edges set
-  (doc/studies/error_budget.md, "greatest OTA gain");
-- the gain at Vod = 0 at tt lies more than GAIN_FACTOR from the hand gain of the printed
-  operating point, A = gm_in Rn Rp / (Rn + Rp) with Rn = (gm + gmbs) / (gds gds_in) of the
-  nfet cascode over the input device and Rp = (gm + gmbs) / (gds gds_load) of the pfet
-  cascode over the load;
-- the time constant that the settling error at tt gives, PHI_A_NS / ln(1 / settling_error),
-  with settling_error taken from the map's largest steps (u from -3/2 to +3/2 and back),
-  over the single-pole estimate C_L / (f gm_in) lies outside TAU_LOW to TAU_HIGH.
-
-The estimate takes the feedback factor f = (Ci / (Ctot + Cstray)) Cos / (Cos + Cg), with the
-unit counts of the array's parameter file, the kit's MIM capacitance CA (w + DW) (l + DW) of
-each capacitor (DW carries the perimeter, as in sugarcells.checks.hand_capacitance), Cstray
-the summing node's stray in the extracted array and Cg the saturated gate capacitance
-2/3 Cox W L of one input device. In phiA the bench puts the top plate of every group of a half
-(CI_, CK_, CF0_, CF1_ and CS_ of that half, _TOP) on that half's summing node, so a half's
-stray is the sum of the netlist's capacitor lines "Cname NET1 NET2 FARADS" with exactly one
-end among those five nets (a line with both ends among them lies inside the node); Cstray is
-the larger of the two halves'. A line across to the other half's summing node is counted once,
-as if that node stood still. The MIM units themselves (X lines) are Ctot and are not read.
-The load on each output is
-
-    C_L = Ci (1 - f) + Cc + Cr + the bench's comparator input
-          + Cox (W_n L_n + W_p L_p) of Ci's series switch (on in phiA)
-          + the junction and overlap capacitance of the OTA's devices on that output.
-
-The series switch is the bench's transmission gate, nfet_01v8_lvt w=SERIES_W l=0.15 and
-pfet_01v8_lvt w=SERIES_W l=0.35; its whole channel is counted on the output. The devices on
-an output are those of sugarcells/netlist/ota.py: cascode_n, cascode_p and the pd_n park
-switch by their drain, and the storage switch and the output-side cmfb_n and cmfb_p switches
-by their source. Each adds, from its strips as sugarcells.netlist.ota.junctions lays them, area x cjs,
-the perimeter off the gate x cjsws, the gate edge (fingers x w) x cjswgs and the overlap
-fingers x w x cgdo (BSIM4 with permod = 1, as the kit's models set it). The junctions are
-taken at zero bias, which overestimates them. Left out: the series switch's junctions (the
-bench gives it no ad or pd) and overlap, the extracted array's stray on the outputs (the
-bottom plates of Ci), wiring outside the array and every pole but the first.
-
-The active and power-down currents at each corner are printed beside the budget's figures
-for information and never fail. Any missing file, line or corner, or a figure that does not
-parse, fails; so does a netlist without the subcircuit cap_array, without any capacitor line,
-with a capacitor line that does not parse, or with a summing-node top net missing from its
-ports or from every capacitor line.
+It reads what ota_dc printed at every corner and ota_settling at tt, and the extracted array, and
+fails when the greatest gain exceeds GAIN_MAX_DB at a corner, when the gain at tt is off the
+cascode formula on the printed operating point by more than GAIN_FACTOR, or when the settling's
+time constant at tt is off the single-pole estimate C_L / (f gm_in) (doc/ota.md, "make check-ota").
 """
 
 import math

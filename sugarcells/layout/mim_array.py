@@ -1,18 +1,9 @@
 """Common-centroid array of cap_mim_m3_1 units with a ring of dummies.
 
-Every site holds one unit and a routing channel to its right. A channel holds
-a met2 track for the bottom plate and a met4 track for the top plate of each
-group that has a unit in its column, and every group track runs between two
-VSS tracks. A unit reaches its bottom track through a met3 finger, via2 and a
-met1 stub, and its top track through a met4 tab, via3 and a met3 stub that
-crosses the bottom tracks of its channel once, so the wiring between a
-group's own plates grows with its unit count and the ratios keep their value.
-A group's bottom track runs on past the top stub of its highest unit in the
-column, so the top stub of every unit crosses its own bottom track.
-Top tracks end in met3 buses above the array and bottom tracks in met1 buses
-below it, so the two kinds never cross outside a unit. The column pitch is set
-by the fullest channel, because an odd group keeps its centroid only on a
-uniform grid.
+Every site holds a unit and a routing channel to its right, where each group of the column has a
+met2 bottom track and a met4 top track between VSS shields, and every top stub crosses its own
+bottom track once, so the wiring between a group's plates grows with its unit count. The routing
+is described in doc/cap_array.md, "Routing".
 """
 
 import klayout.db as kdb

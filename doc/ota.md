@@ -203,7 +203,19 @@ Each attempt was a run of the first ota_settling bench (the largest step only, �
 
 A first storage switch, a transmission gate of 2 µm lvt devices, gave most of the offset's spread: σ was 1.7e-3 units with it and 4.5e-4 with the single nfet. With a single nfet the gates' common mode follows the outputs' only slowly at ss_cold. When the gates started 0.3 V high, they still sat 0.17 V above VCM at the end of a 2 µs sampling clock, and settling read 1.66 % there. The benches therefore start GP and GN at VCM, where the OTA's power-down switches leave them. In the first design, the output moved on by about 15 % of its remaining error between 47 and 50 ns (tt), because Cos and the summing node's own capacitance stay on it. The error that the map sees is the one at the end of φA: the caps that leave the summing node then carry the charge that has not yet moved.
 
-`make check-ota` holds the single-pole estimate τ = C_L/(f gm), which comes to 8.48 ns at tt against the 10.18 ns that the settling error of the largest step implies after the 65 ns φA (a ratio of 1.20, inside its limits of 1/1.4 to 1.4). The hand gain from the operating point at Vod = 0 is 71.38 dB against the bench's 71.39 dB. It takes the array's units, the summing node's stray in the extracted array, Cos, the comparator's 30 fF, the feedback's capacitors, the series switch's channel and the OTA's drain capacitances, and compares the result with the τ that the bench's settling error implies. It counts the coupling between the halves' top plates once, while in differential settling each half sees it twice, which moves τ from 8.48 to 8.53 ns.
+`make check-ota` holds the single-pole estimate τ = C_L/(f gm), which comes to 8.48 ns at tt against the 10.18 ns that the settling error of the largest step implies after the 65 ns φA (a ratio of 1.20, inside its limits of 1/1.4 to 1.4). The hand gain from the operating point at Vod = 0 is 71.38 dB against the bench's 71.39 dB. The next section gives its parts. It counts the coupling between the halves' top plates once, while in differential settling each half sees it twice, which moves τ from 8.48 to 8.53 ns.
+
+## make check-ota
+
+sugarcells/checks/ota_hand.py reads what ota_dc printed at tt, ss_cold and ff_hot and what ota_settling printed at tt, with the extracted array netlist that the benches wire. It fails when gain_db_max exceeds the error budget's 76.7 dB at any corner, when the gain at Vod = 0 at tt lies more than a factor 1.4 from A = gm_in Rn Rp/(Rn + Rp) of the printed operating point (Rn = (gm + gmbs)/(gds gds_in) of the nfet cascode over the input device, Rp the same of the pfet cascode over the load), or when the time constant φA/ln(1/settling_error) of the two largest steps lies more than a factor 1.4 from the single-pole estimate.
+
+The estimate takes f = (Ci/(Ctot + Cstray)) Cos/(Cos + Cg). Ci and Ctot come from the array's unit counts and the kit's MIM capacitance CA (w + DW)(l + DW), where DW carries the perimeter, and Cg is the saturated gate capacitance 2/3 Cox W L of one input device. Cstray is the larger of the two halves' summing-node strays, the sum of the netlist's capacitor lines with exactly one end among that half's five top nets (a line with both ends among them lies inside the node, and a line to the other half's summing node is counted once, as if that node stood still). The load on each output is
+
+    C_L = Ci (1 − f) + Cc + Cr + the comparator's 30 fF
+          + Cox (Wn Ln + Wp Lp) of Ci's series switch, on in φA
+          + the junction and overlap capacitance of the OTA's devices on that output.
+
+The devices on an output are cascode_n, cascode_p and the pd_n park switch by their drain, and the storage switch and the output-side cmfb_n and cmfb_p switches by their source. Each adds area × cjs, the perimeter off the gate × cjsws, the gate edge × cjswgs and the overlap × cgdo of its strips as sugarcells.netlist.ota.junctions lays them, at zero bias, which overestimates them. Left out are the series switch's junctions and overlap, the extracted array's stray on the outputs, wiring outside the array and every pole but the first. The check prints the currents beside the budget's columns and never fails on them, and it fails on any missing file, line or corner, a figure that does not parse, or a netlist without the subcircuit, its capacitor lines or a summing-node net.
 
 ## Not done
 
