@@ -84,7 +84,7 @@ A file that can't be built is refused with the file and the field named, before 
 
 The schematic holds one instance of the kit's device from sky130-hdl21's own primitives (NMOS_1p8V_STD and its siblings) with Sky130MosParams, because Hdl21's generic Mos has compiled to nfet_20v0 and written npar as nf = 1 before. The instance has w = fingers × w, nf = fingers and m = mult = 1, and its junction areas and perimeters are those of the drawn strips. The class's own defaults for these are expressions in w and nf, which ngspice can't evaluate in the cell's scope. Magic extracts every finger as a device of its own width, and netgen adds parallel widths, so the single instance matches in LVS.
 
-Note that the kit's models read w as the width of all fingers only under ngspice's hsa behaviour, which the kit's spinit and signoff's .spiceinit both set. Without it we saw a multi-finger device binned by its total width. The nfet of four 2 µm fingers at 0.15 µm then stops with a negative mobility, and the one at 0.5 µm runs but carries 28 % more current than its four fingers apart. With hsa set, the schematic and the extracted netlist of every gallery device agreed within 0.01 % in a DC operating point at tt with the binned models (all terminals at 0 or 1.8 V and the gate on).
+Note that the kit's models read w as the width of all fingers only under ngspice's hsa behaviour, which the kit's spinit and signoff's .spiceinit both set. Without it we saw a multi-finger device binned by its total width. The nfet of four 2 µm fingers at 0.15 µm then stops with a negative mobility, and the one at 0.5 µm runs but carries 28 % more current than its four fingers apart. With hsa set, the two views of every gallery device agree in threshold at tt, but their currents differ by a few per cent (see Characterisation). Most of that comes from nrd and nrs: the schematic counts them from the contact's edge to the gate, while the extracted devices carry none and take the kit's default, counted from the contact's middle, so a one-finger schematic carries more current than its layout.
 
 ## Gallery
 
@@ -124,7 +124,7 @@ Shifts of the extracted device from its schematic, in mV, from `signoff run sign
 | pfet_01v8_lvt_w1_l0p35_f2 | ±20.8 | 0.03 | 6.48 | −6.36 | −2.59 | −9.48 | 0.46 |
 | pfet_01v8_hvt_w1_l0p15_f2 | ±31.8 | −1.18 | 8.77 | −9.41 | 0.69 | −8.04 | 2.57 |
 
-At tt the thresholds agree within 1.2 mV, and the currents differ by up to 2.4 % (nfet_01v8_w1_l0p15_f1 at −2.15 %, the bench's id_shift). At the two other corners the two-finger lvt and hvt devices move by up to 9.6 mV, which takes 60 % of the nfet_01v8_lvt limit. We have not traced that further. Both netlists name the same model and size, so it comes from what differs between them: the schematic's single instance with nf = 2, its junction areas, perimeters and nrd and nrs, against the two extracted fingers with Magic's junctions.
+At tt the thresholds agree within 1.2 mV, and the currents differ by up to 2.6 % (nfet_01v8_w0p42_l0p15_f1 at −2.56 %, the bench's id_shift in `make gallery` at 1395fcd, whose table equals the one above). At the two other corners the two-finger lvt and hvt devices move by up to 9.6 mV, which takes 60 % of the nfet_01v8_lvt limit. We have not traced that further. Both netlists name the same model and size, so it comes from what differs between them: the schematic's single instance with nf = 2, its junction areas, perimeters and nrd and nrs, against the two extracted fingers with Magic's junctions.
 
 We checked the bench against a hand figure in tests/test_mos_char.py. Below threshold |Id| grows tenfold every n (kT/q) ln 10, which is 60 mV per decade at n = 1 and 27 °C, and the kit's nfet_01v8 at 2 µm × 0.5 µm has n between 1.2 and 1.5. The bench's sweep gives a slope inside 72 to 95 mV per decade, so a factor of 2 in its current or voltage scale would show. The same tests run the bench with the same netlist on both sides, where every shift is below 0.01 mV, and with fingers drawn 25 % too wide, where the current is 15 to 35 % high.
 
