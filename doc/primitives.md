@@ -84,7 +84,7 @@ A file that can't be built is refused with the file and the field named, before 
 
 The schematic holds one instance of the kit's device from sky130-hdl21's own primitives (NMOS_1p8V_STD and its siblings) with Sky130MosParams, because Hdl21's generic Mos has compiled to nfet_20v0 and written npar as nf = 1 before. The instance has w = fingers × w, nf = fingers and m = mult = 1, and its junction areas and perimeters are those of the drawn strips. The class's own defaults for these are expressions in w and nf, which ngspice can't evaluate in the cell's scope. Magic extracts every finger as a device of its own width, and netgen adds parallel widths, so the single instance matches in LVS.
 
-Note that the kit's models read w as the width of all fingers only under ngspice's hsa behaviour, which the kit's spinit and signoff's .spiceinit both set. Without it we saw a multi-finger device binned by its total width. The nfet of four 2 µm fingers at 0.15 µm then stops with a negative mobility, and the one at 0.5 µm runs but carries 28 % more current than its four fingers apart. With hsa set, the two views of every gallery device agree in threshold at tt, but their currents differ by a few per cent (see Characterisation). Most of that comes from nrd and nrs: the schematic counts them from the contact's edge to the gate, while the extracted devices carry none and take the kit's default, counted from the contact's middle, so a one-finger schematic carries more current than its layout.
+Note that the kit's models read w as the width of all fingers only under ngspice's hsa behaviour, which the kit's spinit and signoff's .spiceinit both set. Without it we saw a multi-finger device binned by its total width. The nfet of four 2 µm fingers at 0.15 µm then stops with a negative mobility, and the one at 0.5 µm runs but carries 28 % more current than its four fingers apart. With hsa set, the two views of every gallery device agree in threshold at tt, but their currents differ by a few per cent (see Characterisation). For every device but pfet_01v8_hvt_w1_l0p15_f2 nearly all of that comes from nrd and nrs: the schematic counts them from the contact's edge to the gate, while the extracted devices carry none and take the kit's default, counted from the contact's middle, so a one-finger schematic carries more current than its layout. That rests on a DC deck at tt, not committed, that ran each schematic with and without nrd and nrs beside its extracted device, on the netlists of `make gallery` at 1395fcd; the hvt device keeps a difference of its own with them removed.
 
 ## Gallery
 
